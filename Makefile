@@ -1,0 +1,69 @@
+# giesta build and tests
+#
+# make            every view of every case in tests/cases
+# make test       unit tests, then signoff on the primitives, then the pending list
+# make signoff    signoff run on the primitives only
+
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON := .venv/bin/python
+CASES := $(sort $(wildcard tests/cases/*.toml))
+SOURCES := $(shell find giesta -name '*.py')
+TOOLS := klayout magic netgen ngspice xschem openvaf signoff
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all views gds spice probe test unit signoff signoff-full tools clean
+
+all: gds spice
+
+# Stop on a missing tool, naming it
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "make: the tool '$$tool' is not on PATH; giesta needs it" >&2; exit 1; }; \
+	done
+
+# Install the pinned packages
+.venv/installed: requirements.lock
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.lock
+	touch $@
+
+# Generate every cell: laygo2 export, netlist, bench parameters
+build/cells.list: .venv/installed $(CASES) $(SOURCES) | tools
+	$(PYTHON) -m giesta.cases $(CASES) >/dev/null
+	$(PYTHON) -m giesta.build $(CASES)
+
+views: build/cells.list
+spice: build/cells.list
+probe: build/cells.list
+
+# Assemble each cell's GDS in KLayout
+gds: build/cells.list
+	@mkdir -p build/gds
+	@while read -r cell; do \
+	  klayout -zz -r giesta/export/assemble.py -rd input=build/lg2/$$cell.json -rd output=build/gds/$$cell.gds; \
+	done < build/cells.list
+
+unit: .venv/installed
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+signoff-full: all
+	signoff run signoff/primitives.toml
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/primitives.toml
+	@echo
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

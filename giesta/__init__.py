@@ -1,0 +1,1 @@
+"""IHP SG13G2 3.3 V layout primitives and blocks"""

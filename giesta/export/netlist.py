@@ -1,0 +1,36 @@
+"""SPICE writer
+
+Writes a primitive's subcircuit and those of its subcells, leaves first. Kit
+devices are X instances of the kit's subcircuits with w, l and ng; a device
+is never given m=, because ngspice can drop m= on a subcircuit silently.
+"""
+
+
+def _value(key, value):
+    if key in ("w", "l"):
+        return f"{value / 1000:g}u"
+    return str(value)
+
+
+def subcircuit(primitive):
+    lines = [f".subckt {primitive.name} {' '.join(primitive.ports)}"]
+    for device in primitive.devices:
+        params = " ".join(f"{key}={_value(key, value)}" for key, value in device.params.items())
+        line = f"X{device.name} {' '.join(device.nodes)} {device.model}"
+        lines.append(line + (f" {params}" if params else ""))
+    lines.append(f".ends {primitive.name}")
+    return "\n".join(lines)
+
+
+def write_text(primitive):
+    """Return the netlist text of a primitive with every subcell it uses."""
+    blocks = [f"* {primitive.name}: written by giesta.export.netlist from the case file; do not edit"]
+    for member in primitive.hierarchy():
+        if member.devices or member is primitive:
+            blocks.append(subcircuit(member))
+    return "\n\n".join(blocks) + "\n"
+
+
+def write(primitive, path):
+    with open(path, "w") as handle:
+        handle.write(write_text(primitive))

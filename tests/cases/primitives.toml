@@ -1,0 +1,38 @@
+# Default primitive cases
+
+[[guard_ring]]
+name = "guard_ring_p"          # cell name
+tap = "ptap"                   # ptap or ntap
+inner_width = 8.0              # um, inside the ring
+inner_height = 4.0             # um, inside the ring
+
+[[dummy_row]]
+name = "dummy_row_n"           # cell name
+device = "nmos"                # nmos or pmos
+w = 2.0                        # um, finger width
+l = 1.0                        # um, gate length
+fingers = 4                    # count
+
+[[mirror]]
+name = "mirror_n4"             # cell name
+device = "nmos"                # nmos or pmos
+w = 2.0                        # um, finger width
+l = 1.0                        # um, gate length
+fingers = 2                    # count, of one unit device
+multiplier = 1                 # count, unit devices on the input side
+ratio = [4]                    # count, output k has ratio[k] x multiplier unit devices
+dummies = 1                    # count, dummy fingers at each row end
+guard_ring = "ptap"            # ptap, ntap or none
+iin_ua = 10.0                  # uA, the testbench's input current
+
+[[mirror]]
+name = "mirror_p8"             # cell name
+device = "pmos"                # nmos or pmos
+w = 2.0                        # um, finger width
+l = 1.0                        # um, gate length
+fingers = 2                    # count, of one unit device
+multiplier = 1                 # count, unit devices on the input side
+ratio = [8]                    # count, output k has ratio[k] x multiplier unit devices
+dummies = 1                    # count, dummy fingers at each row end
+guard_ring = "ntap"            # ptap, ntap or none
+iin_ua = 5.0                   # uA, the testbench's input current

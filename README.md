@@ -1,0 +1,110 @@
+# giesta
+
+giesta is a Python library of laygo2 layout primitives for IHP SG13G2 3.3 V
+CMOS, built on the kit's sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim
+devices. The blocks planned on these primitives are a capless linear regulator
+and a constant-gm bias block.
+
+This release holds the technology layer and three primitives, which are the
+guard ring, the dummy row and the current mirror. Everything else that is
+planned, and every figure that is not met yet, is listed in signoff/pending.
+
+## Requirements
+
+You need the EDA tools klayout, magic, netgen, ngspice, xschem and openvaf on
+your PATH, and the `signoff` tool, which judges what the project builds. `make`
+stops with the name of any tool that it cannot find.
+
+PDK_ROOT must point at a folder that holds ihp-sg13g2.
+
+You also need Python 3.11 or later. The Python packages are pinned in
+requirements.lock, and the first `make` creates .venv and installs them there.
+They are laygo2 0.6.9, matplotlib (which laygo2 imports), numpy, scipy,
+spicelib, gdstk, klayout and pytest.
+
+## Using it
+
+You build every view of every cell in tests/cases/ with
+
+    make
+
+The views are written to build/, and nothing is written outside build/ and
+.venv. You run the tests with
+
+    make test
+
+It runs the unit tests and `signoff run signoff/primitives.toml`, and it prints
+signoff/pending last. The last line that signoff prints is its verdict. Only
+SIGNOFF PASS means that the cells are signed off. SIGNOFF OPEN means that some
+items failed and that every one of them is listed in signoff/pending. signoff
+writes its full report to build/signoff/primitives/report.json.
+
+## Case files
+
+The parameters of each cell come from a case file in tests/cases/, which is
+TOML. Each primitive kind has an array of tables, and each table is one cell.
+tests/cases/primitives.toml holds the default cells, and the comment beside
+each key gives its unit.
+
+    [[mirror]]
+    name = "mirror_n4"             # cell name
+    device = "nmos"                # nmos or pmos
+    w = 2.0                        # um, finger width
+    l = 1.0                        # um, gate length
+    fingers = 2                    # count, of one unit device
+    multiplier = 1                 # count, unit devices on the input side
+    ratio = [4]                    # count, output k has ratio[k] x multiplier unit devices
+    dummies = 1                    # count, dummy fingers at each row end
+    guard_ring = "ptap"            # ptap, ntap or none
+    iin_ua = 10.0                  # uA, the testbench's input current
+
+| table | key | type | unit | meaning |
+|---|---|---|---|---|
+| every table | name | string | | cell name of lower case letters, digits and underscores that starts with a letter, unique in the file |
+| guard_ring | tap | "ptap" or "ntap" | | ptap1 ring in the substrate or ntap1 ring in an n-well |
+| guard_ring | inner_width | number | um | width of the box inside the ring |
+| guard_ring | inner_height | number | um | height of the box inside the ring |
+| dummy_row, mirror | device | "nmos" or "pmos" | | sg13_hv_nmos or sg13_hv_pmos |
+| dummy_row, mirror | w | number | um | finger width |
+| dummy_row, mirror | l | number | um | gate length |
+| dummy_row | fingers | integer | | fingers in the row |
+| mirror | fingers | integer | | fingers of one unit device |
+| mirror | multiplier | integer | | unit devices on the input side |
+| mirror | ratio | list of integers | | output k has ratio[k] x multiplier unit devices |
+| mirror | dummies | integer | | dummy fingers at each end of the row |
+| mirror | guard_ring | "ptap", "ntap" or "none" | | ring around the mirror |
+| mirror | iin_ua | number | uA | input current of the testbench |
+
+The mirror's ports are IN and OUT1 to OUTk, one for each entry of ratio, with
+S and B. You may write a number as an integer (2 for 2.0), but you must write an
+integer without a decimal point.
+
+`make` reads every case file first. A missing key, a value of the wrong type, an
+unknown key, a string outside the allowed list, an unknown primitive table or
+a cell name used twice stops it with a message that names the file, the case,
+the key and what is allowed. You can check a file alone with
+
+    .venv/bin/python -m giesta.cases tests/cases/primitives.toml
+
+which prints one line for each case. The primitive itself refuses a value out
+of range with a ValueError that names the parameter, its value and the
+allowed range, and nothing is written to build/.
+
+## Views
+
+| view | file | holds |
+|---|---|---|
+| laygo2 export | build/lg2/CELL.json | the instances, wires, vias and pins of the laygo2 design |
+| layout | build/gds/CELL.gds | one top cell with the kit's PCells as named subcells |
+| netlist | build/spice/CELL.spice | the SPICE subcircuit |
+| fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
+
+## Continuous integration
+
+CI runs `bash .ci/run` as root in a fresh clone with CI set to true. The
+script installs the Debian packages that it needs and that are missing, which
+is python3-venv when python3 is Debian's own. It runs `make test` under an
+empty temporary HOME that holds the .xschem folder, then prints
+signoff/pending and its wall time. It exits non-zero when `make test` fails,
+and when a signoff run ends SIGNOFF FAIL, ERROR or PARTIAL or prints no
+verdict. You can run it on your own machine in the same way.
