@@ -57,13 +57,15 @@ signoff: all
 
 signoff-full: all
 	signoff run signoff/primitives.toml
+	@echo "make: the regulator's full configuration ldo_full is not built yet; see signoff/pending"
 
+# Print the pending list last, whatever failed before it
 test: all
-	$(PYTHON) -m pytest -q tests
-	signoff run signoff/primitives.toml
-	@echo
-	@echo "== signoff/pending =="
-	@cat signoff/pending
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run signoff/primitives.toml || status=1; \
+	echo; echo "== signoff/pending =="; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

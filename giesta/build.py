@@ -1,12 +1,4 @@
-"""View builder
-
-python -m giesta.build [--out build] CASE.toml ... reads the case files,
-generates every primitive on laygo2 and writes, for each cell, its laygo2
-export (lg2/CELL.json) and its netlist (spice/CELL.spice), then the report of
-shapes drawn outside laygo2 (report/fallback.rst) and the testbench
-parameters (bench/params.sp). Every cell is generated before any file is
-written, so a bad case leaves build/ as it was, apart from the probe table.
-"""
+"""View builder"""
 import argparse
 import pathlib
 import sys

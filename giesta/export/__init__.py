@@ -1,1 +1,1 @@
-"""Writers of the views: laygo2 JSON, SPICE and the GDS assembly."""
+"""Writers of the views"""

@@ -1,12 +1,4 @@
-"""GDS assembly
-
-Run by KLayout: klayout -zz -r giesta/export/assemble.py -rd input=CELL.json
--rd output=CELL.gds, with KLAYOUT_PATH at the kit's klayout folder. It places the kit's SG13_dev PCells, the project's
-subcells, vias, wires and port labels from the laygo2 JSON export, and
-writes one top cell with its hierarchy. Shapes that laygo2 could not express
-are listed in the cell's "fallback" entries; they are drawn here with
-klayout.db, and giesta.build names them in build/report/fallback.rst.
-"""
+"""GDS assembly"""
 import json
 import os
 import sys
@@ -16,6 +8,8 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 from giesta.tech.layers import LAYERS, VIAS  # noqa: E402
 
+# Run as klayout -zz -r giesta/export/assemble.py -rd input=CELL.json
+# -rd output=CELL.gds with KLAYOUT_PATH at the kit's klayout folder
 FORMAT = "giesta-lg2/1"
 TRANSFORMS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
               "MX": db.Trans.M0, "MY": db.Trans.M90}

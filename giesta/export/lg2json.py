@@ -1,15 +1,11 @@
-"""laygo2 Design export
-
-laygo2 0.6.9 writes templates to YAML but cannot export a whole Design, so
-this module writes the project's own JSON: for each cell of a primitive's
-hierarchy, its instances (kit PCells with their parameters, or project
-subcells), vias, rectangles and pins, in nm. assemble.py reads it.
-"""
+"""laygo2 Design export"""
 import json
 
 import numpy as np
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
+# laygo2 0.6.9 writes templates to YAML but has no export of a whole Design,
+# so this format is the project's own. Coordinates are whole nm.
 FORMAT = "giesta-lg2/1"
 PCELL_LIBRARY = "SG13_dev"
 VIA_LIBRARY = "giesta_via"

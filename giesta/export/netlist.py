@@ -1,9 +1,8 @@
-"""SPICE writer
+"""SPICE writer"""
 
-Writes a primitive's subcircuit and those of its subcells, leaves first. Kit
-devices are X instances of the kit's subcircuits with w, l and ng; a device
-is never given m=, because ngspice can drop m= on a subcircuit silently.
-"""
+
+# Give no device m=, because ngspice can drop m= on a subcircuit silently.
+# A repeated device is written as a repeated instance instead.
 
 
 def _value(key, value):

@@ -1,1 +1,1 @@
-"""Primitives: guard ring, dummy row and current mirror on laygo2."""
+"""Primitives"""

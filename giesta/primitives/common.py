@@ -1,9 +1,4 @@
-"""Shared parts of the primitives
-
-A primitive function checks its parameters, then returns a Primitive: the
-laygo2 Design, the Designs of its subcells, its SPICE subcircuit and its
-ports. Lengths inside are integers in nm; parameters are given in um.
-"""
+"""Shared parts of the primitives"""
 from dataclasses import dataclass, field
 
 import numpy as np

@@ -1,10 +1,4 @@
-"""Dummy row
-
-A row of hv MOS fingers whose gates, sources and drains all sit on one rail,
-so they stay off. Each gate is contacted above the active area, and a Metal1
-comb joins the gate contacts and every source and drain column. A dummy row
-ends a matched row: its inner column is the first source column of the row.
-"""
+"""Dummy row"""
 from giesta.primitives import guard_ring
 from giesta.primitives.common import (Device, Primitive, check_choice, check_range, nanometres, new_design, pin,
                                       pin_box, place, rect, via)

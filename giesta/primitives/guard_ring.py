@@ -1,15 +1,9 @@
-"""Guard ring
-
-A closed ring of four kit tap PCells (ptap1 in the substrate, ntap1 in an
-n-well) around a box, with Metal1 over the whole ring. The bars abut, so
-their Activ merges into one polygon with a hole. An ntap ring also fills its
-inside with NWell, so the PMOS devices that it surrounds share its well.
-"""
+"""Guard ring"""
 from giesta.primitives.common import Primitive, check_choice, check_range, nanometres, new_design, pin, pin_box, place, rect
 from giesta.tech.probe import tap_params
 from giesta.tech.templates import TAP_CELLS
 
-# Bar width of each ring; an ntap1 must be 1 um wide (NBL.a)
+# Bar width of each ring. An ntap1 must be 1 um wide (NBL.a).
 BAR_WIDTH = {"ptap": 780, "ntap": 1000}
 WELL_MARGIN = 240
 CONTACT_SPACE = 180

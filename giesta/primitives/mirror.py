@@ -1,14 +1,4 @@
-"""Current mirror
-
-A 1:N mirror on one row of hv MOS fingers. The input device and each output
-device are made of unit devices of an even number of fingers, interleaved
-symmetrically about the row's centre. A dummy row ends the row on each side,
-and a closed guard ring (or, without one, a single tap bar) ties the bulk.
-
-The active gates join on a poly bar below the row, which the input device's
-drains reach on Metal1 (the diode connection). Sources and each output's
-drains run up to their own Metal2 track above the row.
-"""
+"""Current mirror"""
 from giesta.primitives import dummy_row, guard_ring
 from giesta.primitives.common import (Device, Primitive, check_choice, check_range, new_design, pin, pin_box,
                                       place, rect, via)

@@ -1,1 +1,1 @@
-"""SG13G2 technology layer: layers, rules, grids and device templates."""
+"""SG13G2 technology layer"""

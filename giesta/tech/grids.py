@@ -1,10 +1,4 @@
-"""Placement and routing grids
-
-The placement grid steps by the hv MOS column pitch in x and by the row height
-in y. The routing grids run Metal1 and Metal3 vertically and Metal2 and Metal4
-horizontally at the kit's pitches; a grid's vertical tracks can be set on a
-device's source and drain columns. Lengths are in nm.
-"""
+"""Placement and routing grids"""
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 

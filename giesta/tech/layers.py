@@ -1,8 +1,7 @@
-"""SG13G2 layers and rules
+"""SG13G2 layers and rules"""
 
-Plain Python with no laygo2 import, so that assemble.py can read it inside
-KLayout. Lengths are integers in nm, the database unit of the kit's GDS.
-"""
+# Keep this module free of laygo2, because assemble.py imports it inside
+# KLayout. Lengths are integer nm, the database unit of the kit.
 
 # GDS layer and datatype by name and purpose
 LAYERS = {

@@ -1,8 +1,4 @@
-"""Probe table of the kit's PCells
-
-The table is built in build/tech by probe_pcells.py, which KLayout runs on the
-kit's own PCells. The templates take every box and pin from it.
-"""
+"""Probe table of the kit's PCells"""
 import json
 import os
 import pathlib

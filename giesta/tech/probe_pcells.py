@@ -1,15 +1,11 @@
-"""Probe of the kit's device PCells
-
-Run by KLayout: klayout -zz -r giesta/tech/probe_pcells.py -rd request=REQ.json
--rd output=TABLE.json, with KLAYOUT_PATH at the kit's klayout folder. The
-request lists PCell parameter sets; the table gives each one's bounding box
-and its shapes on the layers that the templates use, in nm.
-"""
+"""Probe of the kit's device PCells"""
 import json
 import sys
 
 import klayout.db as db
 
+# Run as klayout -zz -r giesta/tech/probe_pcells.py -rd request=REQUEST.json
+# -rd output=TABLE.json with KLAYOUT_PATH at the kit's klayout folder
 LIBRARY = "SG13_dev"
 PROBED_LAYERS = {
     (1, 0): "Activ",

@@ -1,10 +1,4 @@
-"""Device templates
-
-laygo2 ParameterizedInstanceTemplates of the kit's nmosHV, pmosHV, ptap1 and
-ntap1 PCells. Their boxes and pins come from the probe table. An hv MOS has
-pins SD0..SDn on Metal1 (source and drain columns, left to right) and G0..Gn-1
-on GatPoly; a tap has pin TAP on Metal1. Lengths are in nm.
-"""
+"""Device templates"""
 import numpy as np
 from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate, ParameterizedInstanceTemplate

@@ -1,0 +1,136 @@
+Primitives
+==========
+
+The primitives are Python functions in ``giesta.primitives``. Each takes its
+parameters, checks them, and returns the laygo2 Design of the cell with the
+Designs of its subcells, its SPICE subcircuit and its ports. You normally do
+not call them yourself. You write a case in ``tests/cases/*.toml`` and run
+``make``, which builds every view of every case in ``build/``.
+
+All devices are the kit's hv devices (``sg13_hv_nmos`` and ``sg13_hv_pmos``),
+drawn by the kit's SG13_dev PCells. Lengths in a case file are in um.
+
+Current mirror
+--------------
+
+The mirror is one row of hv MOS fingers. The input device and each output
+device are built from unit devices of ``fingers`` fingers each. The input
+device has ``multiplier`` units and output k has ``ratio[k] x multiplier``
+units. The units are interleaved symmetrically about the row's centre, so a
+1:4 mirror reads B B A B B from left to right. A dummy row ends the row on
+each side and shares the row's outer source columns.
+
+The active gates join on a poly bar below the row. The input device's drains
+run down to the gate bar on Metal1, which makes the diode connection. The
+sources and each output's drains run up to their own Metal2 track above the
+row. A closed guard ring surrounds the whole row. Without a ring, a single tap
+bar below the row ties the bulk.
+
+.. list-table:: Mirror ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - IN
+     - Metal1 gate bar
+     - input current, drain and gate of the input device
+   * - OUT1 .. OUTk
+     - Metal2 track
+     - output k, drain of output device k
+   * - S
+     - Metal2 track
+     - common source, also the dummies' rail
+   * - B
+     - Metal1 ring
+     - bulk, the substrate (ptap ring) or the n-well (ntap ring)
+
+.. list-table:: Mirror parameters
+   :header-rows: 1
+
+   * - Key
+     - Allowed
+     - Meaning
+   * - device
+     - nmos, pmos
+     - device type
+   * - w
+     - 0.3 to 20 um, in steps of 10 nm
+     - finger width
+   * - l
+     - 0.45 (nmos) or 0.4 (pmos) to 20 um, in steps of 10 nm
+     - gate length
+   * - fingers
+     - even, 2 to 32
+     - fingers of one unit device
+   * - multiplier
+     - 1 to 16
+     - unit devices of the input side
+   * - ratio
+     - 1 to 8 entries, each 1 to 16
+     - units of each output for one input unit
+   * - dummies
+     - 1 to 4
+     - dummy fingers at each end of the row
+   * - guard_ring
+     - ptap or none (nmos), ntap or none (pmos)
+     - ring type
+   * - iin_ua
+     - a number in uA
+     - input current of the testbench
+
+The row holds at most 256 active fingers. The finger count of a unit is even
+so that each unit has its source on both sides, where it meets the next unit.
+
+Guard ring
+----------
+
+The guard ring is a closed ring of four kit tap PCells around a box. A ptap
+ring uses ptap1 bars 0.78 um wide in the substrate. An ntap ring uses ntap1
+bars 1 um wide, because the kit's ntap1 draws nBuLay and the deck needs 1 um
+of it (NBL.a). The bars abut, so their Activ merges into one polygon with a
+hole, and Metal1 covers the whole ring so that its corners join on metal too.
+An ntap ring also fills its inside with NWell, so the PMOS devices inside it
+share its well. The ring's one port, B, is on its Metal1.
+
+Dummy row
+---------
+
+A dummy row is a row of hv MOS fingers whose gates, sources and drains all
+sit on one rail, so they stay off. Each gate is contacted above the active
+area, and a Metal1 comb joins the gate contacts and all source and drain
+columns. The standalone cell has a tap bar below the row for its bulk, since
+a row without a tap breaks the latch-up rule LU.b. Its ports are RAIL and B.
+
+Technology layer
+----------------
+
+``giesta.tech`` holds the layer table, the rules that the generators use,
+the placement and routing grids, and the laygo2 templates of nmosHV, pmosHV,
+ptap1 and ntap1. The templates take every box and pin from a probe table that
+KLayout builds from the kit's own PCells (``giesta/tech/probe_pcells.py``).
+``make`` probes each parameter set that the cases need, once, into
+``build/tech/probe.json``.
+
+The kit's hv MOS PCell draws a finger under 0.3 um that is no multiple of
+10 nm without contacts. The templates refuse such a finger, and every finger
+width must be a multiple of 10 nm.
+
+Views
+-----
+
+.. list-table:: Views of each cell
+   :header-rows: 1
+
+   * - File
+     - Made by
+   * - build/lg2/CELL.json
+     - the project's JSON export of the laygo2 Design (laygo2 0.6.9 has none)
+   * - build/gds/CELL.gds
+     - giesta/export/assemble.py in KLayout, one top cell with its subcells
+   * - build/spice/CELL.spice
+     - giesta/export/netlist.py, with no m= on any device
+   * - build/report/fallback.rst
+     - the list of shapes drawn outside laygo2, or a sentence saying there is none
+   * - build/bench/params.sp
+     - the testbench parameters taken from the case files
