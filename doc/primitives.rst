@@ -134,3 +134,40 @@ Views
      - the list of shapes drawn outside laygo2, or a sentence saying there is none
    * - build/bench/params.sp
      - the testbench parameters taken from the case files
+
+Mirror testbench
+----------------
+
+``benches/mirror.sp`` measures both default mirrors in one deck. It drives
+each mirror's IN with the case's input current ``iin_ua`` and holds OUT1 at
+the voltage of IN, so both devices see the same drain voltage. It prints
+``ratio_err_pct``, which is abs(IOUT / (N x IIN) - 1) x 100, once for each
+mirror, and the signed ``ratio_dev_pct`` once a run for the mismatch row.
+The deck takes each mirror's input current and ratio from
+``build/bench/params.sp``, which ``make`` writes from the case file, so you
+change them in the case file and nowhere else.
+
+The equal drain voltages matter. For mirror_n4 at tt and 27 C, the input
+device has gds / ID = 0.104 /V. With OUT1 at 1.65 V instead of at V(IN),
+0.83 V higher, the first-order ratio error is 0.104 x 0.83, about 8.6 %.
+ngspice gives 7.3 % for that case on the schematic. The 1 % limit therefore
+allows only about 0.1 V of difference between the drains.
+
+.. list-table:: Mirror figures on the extracted layouts (signoff run signoff/primitives.toml, commit 85f523a, 2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - ratio error, worst of both mirrors (limit 1 %)
+     - 0.031 %
+     - mirror_p8, ff_rbcs_cbcs, -40 C (IOUT low)
+   * - ratio error, mirror_n4 worst
+     - 0.0016 %
+     - 21 corner and temperature runs
+   * - ratio deviation sigma over 40 mismatch samples, mirror_n4
+     - 2.87 %
+     - tt_rtyp_ctyp, 27 C
+   * - ratio deviation sigma over 40 mismatch samples, mirror_p8
+     - 1.17 %
+     - tt_rtyp_ctyp, 27 C

@@ -29,6 +29,8 @@ def bench_parameters(found):
         if case.kind == "mirror":
             lines.append(f".param {case.name}_iin = {case.iin_ua:g}u")
             lines.append(f".param {case.name}_ratio = {case.ratio[0]}")
+            for index, ratio in enumerate(case.ratio[1:], start=2):
+                lines.append(f".param {case.name}_ratio{index} = {ratio}")
     return "\n".join(lines) + "\n"
 
 

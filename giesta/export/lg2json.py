@@ -55,7 +55,11 @@ def design_to_dict(design, known_cells):
                                  "box": _corners(element.xy)})
         elif isinstance(element, Rect):
             left, bottom, right, top = _corners(element.xy)
-            horizontal, vertical = int(element.hextension), int(element.vextension)
+            horizontal, vertical = element.hextension, element.vextension
+            if horizontal != int(horizontal) or vertical != int(vertical):
+                raise ValueError(f"{design.name}/{name}: wire extension ({horizontal}, {vertical}) "
+                                 f"is not a whole number of nm")
+            horizontal, vertical = int(horizontal), int(vertical)
             cell["rects"].append({"layer": element.layer[0], "purpose": element.layer[1],
                                   "box": [left - horizontal, bottom - vertical, right + horizontal, top + vertical]})
         elif isinstance(element, Text):

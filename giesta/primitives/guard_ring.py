@@ -8,6 +8,12 @@ BAR_WIDTH = {"ptap": 780, "ntap": 1000}
 WELL_MARGIN = 240
 CONTACT_SPACE = 180
 
+# The tap PCells centre their contacts along a bar, so the contacts' distance
+# to a bar's end moves with its length in a 340 nm cycle. A ring's inside is
+# grown in 10 nm steps until the corner contacts keep their space.
+GROWTH_STEP = 10
+GROWTH_LIMIT = 340
+
 
 def bars(tap, left, bottom, right, top):
     """Return the four bars (x, y, width, height) of a ring whose outer box is given, in nm."""
@@ -72,10 +78,30 @@ def build(name, tap, inner_width, inner_height, templates, table):
     return ring_cell(name, tap, 0, 0, width_nm, height_nm, templates, table)
 
 
+def fit_top(tap, left, bottom, right, top, table):
+    """Return the least top edge, at or above the given one, at which the ring's corners are legal."""
+    cell = TAP_CELLS[tap]
+    width = BAR_WIDTH[tap]
+    horizontal = table.entry(cell, tap_params(right - left + 2 * width, width))
+    tops = range(top, top + GROWTH_LIMIT + 1, GROWTH_STEP)
+    table.ensure([(cell, tap_params(width, candidate - bottom)) for candidate in tops])
+    for candidate in tops:
+        vertical = table.entry(cell, tap_params(width, candidate - bottom))
+        if _contact_margin(horizontal, "y") + _contact_margin(vertical, "y") >= CONTACT_SPACE:
+            return candidate
+    raise ValueError(f"guard ring around {right - left} x {top - bottom} nm: no height up to "
+                     f"{GROWTH_LIMIT} nm more keeps the {cell} corner contacts {CONTACT_SPACE} nm apart")
+
+
 def ring_cell(name, tap, left, bottom, right, top, templates, table):
-    """Return a ring cell whose inside is the given box in nm."""
+    """Return a ring cell whose inside is at least the given box in nm.
+
+    The inside may grow upward by up to GROWTH_LIMIT nm, where the tap
+    PCells' corner contacts need it.
+    """
     design = new_design(name)
     width = BAR_WIDTH[tap]
+    top = fit_top(tap, left, bottom, right, top, table)
     outer = (left - width, bottom - width, right + width, top + width)
     inset = draw(design, templates, table, tap, *outer)
     pin(design, "B", "Metal1", outer[0] + inset, outer[1] + inset, outer[2] - inset, outer[1] + width - inset)

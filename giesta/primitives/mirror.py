@@ -40,10 +40,11 @@ def check(device, w, l, fingers, multiplier, ratio, dummies, guard_ring_type):
 
 
 def unit_order(counts):
-    """Return the unit devices' names along the row, symmetric about its centre.
+    """Return the unit devices' names along the row.
 
-    Devices with an odd count put one unit in the middle; the rest are added
-    in pairs, one at each end, taking the devices in turn.
+    Devices with an odd count put one unit in the middle, and the rest are
+    added in pairs, one at each end, taking the devices in turn. The row is
+    symmetric about its centre when at most one device has an odd count.
     """
     middle = [name for name, count in counts if count % 2]
     left, right = [], []

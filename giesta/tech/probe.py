@@ -64,6 +64,12 @@ class ProbeTable:
             self.add([(cell, params)])
         return self.entries[name]
 
+    def ensure(self, requests):
+        """Probe every missing parameter set of a list of (cell, params) in one KLayout run."""
+        missing = [(cell, params) for cell, params in requests if key(cell, params) not in self.entries]
+        if missing and self.probe:
+            self.add(missing)
+
     def add(self, requests):
         """Probe parameter sets with KLayout and add them to the table file."""
         self.path.parent.mkdir(parents=True, exist_ok=True)
