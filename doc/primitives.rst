@@ -153,7 +153,7 @@ device has gds / ID = 0.104 /V. With OUT1 at 1.65 V instead of at V(IN),
 ngspice gives 7.3 % for that case on the schematic. The 1 % limit therefore
 allows only about 0.1 V of difference between the drains.
 
-.. list-table:: Mirror figures on the extracted layouts (signoff run signoff/primitives.toml, commit 85f523a, 2026-12-24)
+.. list-table:: Mirror figures on the extracted layouts (signoff run signoff/primitives.toml, commit ca1805e, 2026-12-24)
    :header-rows: 1
 
    * - Figure

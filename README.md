@@ -19,8 +19,8 @@ PDK_ROOT must point at a folder that holds ihp-sg13g2.
 
 You also need Python 3.11 or later. The Python packages are pinned in
 requirements.lock, and the first `make` creates .venv and installs them there.
-They are laygo2 0.6.9, matplotlib (which laygo2 imports), numpy, scipy,
-spicelib, gdstk, klayout and pytest.
+They are laygo2 0.6.9, matplotlib and PyYAML (which laygo2 imports), numpy,
+scipy, spicelib, gdstk, klayout and pytest.
 
 ## Using it
 
@@ -95,9 +95,14 @@ allowed range, and nothing is written to build/.
 | view | file | holds |
 |---|---|---|
 | laygo2 export | build/lg2/CELL.json | the instances, wires, vias and pins of the laygo2 design |
-| layout | build/gds/CELL.gds | one top cell with the kit's PCells as named subcells |
+| layout | build/gds/CELL.gds | one top cell, with the kit's PCells and the cell's dummy rows and ring as named subcells |
 | netlist | build/spice/CELL.spice | the SPICE subcircuit |
 | fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
+| testbench parameters | build/bench/params.sp | each mirror's input current and ratios, from the case file |
+
+doc/primitives.rst describes each primitive's layout, ports and parameters and
+the mirror testbench with its figures. doc/design_review.rst lists each
+finding of the plan's design review with the test or run that covers it.
 
 ## Continuous integration
 
