@@ -150,7 +150,10 @@ change them in the case file and nowhere else.
 The equal drain voltages matter. For mirror_n4 at tt and 27 C, the input
 device has gds / ID = 0.104 /V. With OUT1 at 1.65 V instead of at V(IN),
 0.83 V higher, the first-order ratio error is 0.104 x 0.83, about 8.6 %.
-ngspice gives 7.3 % for that case on the schematic. The 1 % limit therefore
+Both figures come from one ngspice run on 2026-12-24 of a schematic with
+mirror_n4's unit devices (w 2 um x 2 fingers, l 1 um, 10 uA), made while the
+testbench was written and not kept as a bench. The same run with OUT1 forced
+to 1.65 V gave 7.3 %. The 1 % limit therefore
 allows only about 0.1 V of difference between the drains.
 
 .. list-table:: Mirror figures on the extracted layouts (signoff run signoff/primitives.toml, commit ca1805e, 2026-12-24)

@@ -34,6 +34,11 @@ def _contact_margin(entry, across):
     return min(min(contact[index[0]] - low, high - contact[index[1]]) for contact in entry["shapes"]["Cont"])
 
 
+def corners_legal(horizontal, vertical):
+    """Tell whether the contacts of a horizontal and a vertical bar keep their space where they abut."""
+    return _contact_margin(horizontal, "y") + _contact_margin(vertical, "y") >= CONTACT_SPACE
+
+
 def draw(design, templates, table, tap, left, bottom, right, top, prefix="ring"):
     """Draw a closed ring of the given outer box into a design and return the Metal1 band inset."""
     cell = TAP_CELLS[tap]
@@ -44,7 +49,7 @@ def draw(design, templates, table, tap, left, bottom, right, top, prefix="ring")
     # Refuse corners where the contacts of two abutting bars come too close
     for horizontal in entries[:2]:
         for vertical in entries[2:]:
-            if _contact_margin(horizontal, "y") + _contact_margin(vertical, "y") < CONTACT_SPACE:
+            if not corners_legal(horizontal, vertical):
                 raise ValueError(f"guard ring {right - left} x {top - bottom} nm: the corner contacts of "
                                  f"the {cell} bars would be closer than {CONTACT_SPACE} nm")
 
@@ -87,7 +92,7 @@ def fit_top(tap, left, bottom, right, top, table):
     table.ensure([(cell, tap_params(width, candidate - bottom)) for candidate in tops])
     for candidate in tops:
         vertical = table.entry(cell, tap_params(width, candidate - bottom))
-        if _contact_margin(horizontal, "y") + _contact_margin(vertical, "y") >= CONTACT_SPACE:
+        if corners_legal(horizontal, vertical):
             return candidate
     raise ValueError(f"guard ring around {right - left} x {top - bottom} nm: no height up to "
                      f"{GROWTH_LIMIT} nm more keeps the {cell} corner contacts {CONTACT_SPACE} nm apart")
