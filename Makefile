@@ -3,6 +3,7 @@
 # make            every view of every case in tests/cases
 # make test       unit tests, then signoff on the primitives, then the pending list
 # make signoff    signoff run on the primitives only
+# make check-layout  dummies and closed guard rings of every cell that holds a mirror or pair
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -17,7 +18,12 @@ $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all views gds spice probe test unit signoff signoff-full tools clean
+# Give KLayout a temporary folder inside this build. The kit's PCell library
+# writes and deletes files of fixed names there, so two builds that share
+# /tmp, such as signoff's fault copies, break each other's PCells.
+SCRATCH := $(CURDIR)/build/tmp
+
+.PHONY: all views gds spice probe test unit check-layout signoff signoff-full tools clean
 
 all: gds spice
 
@@ -44,10 +50,20 @@ probe: build/cells.list
 
 # Assemble each cell's GDS in KLayout
 gds: build/cells.list
-	@mkdir -p build/gds
+	@mkdir -p build/gds $(SCRATCH)
 	@while read -r cell; do \
-	  klayout -zz -r giesta/export/assemble.py -rd input=build/lg2/$$cell.json -rd output=build/gds/$$cell.gds; \
+	  TMPDIR=$(SCRATCH) klayout -zz -r giesta/export/assemble.py -rd input=build/lg2/$$cell.json -rd output=build/gds/$$cell.gds; \
 	done < build/cells.list
+
+# Check the dummies and guard rings of each cell that holds a mirror or pair.
+# Guard ring and dummy row cells hold none, and the check fails a cell without one.
+check-layout: gds
+	@test -s build/check-layout.list || { echo "make: no cell holds a mirror or pair to check" >&2; exit 1; }
+	@status=0; \
+	while read -r cell; do \
+	  $(PYTHON) -m giesta.checks.matching $$cell || status=1; \
+	done < build/check-layout.list; \
+	exit $$status
 
 unit: .venv/installed
 	$(PYTHON) -m pytest -q tests
@@ -63,6 +79,7 @@ signoff-full: all
 test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	signoff run signoff/primitives.toml || status=1; \
 	echo; echo "== signoff/pending =="; cat signoff/pending; \
 	exit $$status

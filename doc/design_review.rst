@@ -5,7 +5,8 @@ This table lists each weakness found in the plan before design began, what
 the plan does about it, and what catches it now. You use it to see
 which test or signoff run covers a finding, or which part still has to be
 built before one can. The design review of the plan found R1 to R13, and each
-of them was fixed in the plan before any design work started. Cases S1 to S5
+of them was fixed in the plan before any design work started. A second review
+of the regulator's rewritten section found R14 to R19. Cases S1 to S5
 come from a second reading of the plan and the specification. Nothing was
 simulated for them, so each one is stated here as a rule that its part must
 meet when it is built.
@@ -34,9 +35,9 @@ them.
      - A PMOS pair with an NMOS mirror load stays below about 0.6 V plus VSG,
        while the pass gate must come within 0.3 V of VIN at no load, so a
        one-stage loop regulated at only one of its twelve points.
-     - A second, inverting stage swings the gate from 0.05 V to VIN - 0.3 V
-       and gives at least 50 dB from VSENSE to the gate (the plan, section
-       The regulator).
+     - A second, inverting stage swings the gate from 0.05 V to VIN - 0.3 V.
+       The gain from VSENSE to the gate, first set at 50 dB, is now at least
+       60 dB after R17.
      - ldo:\* (row vout at VIN 3.6 V with no load, and row load_reg, first on
        the schematic)
    * - R2. The planted faults differ from the specification
@@ -47,19 +48,25 @@ them.
      - The plan plants the five specified faults with the ring gap, the
        dropped dummies and the sign flip in the post script, and adds the Cc
        fault only after a simulation shows that the loop then misses 45 deg.
-     - giesta:fault:pass_quarter, giesta:fault:divider_skew,
+     - The ring gap and the dropped dummies are planted in the primitives as
+       the faults pair_ring_gap and pair_dummies_dropped of
+       signoff/primitives.toml, with the NMOS mirror's ring removed as
+       mirror_ring_removed, and signoff's faults check runs them. The rest
+       stand under giesta:fault:pass_quarter, giesta:fault:divider_skew,
        giesta:fault:cc_deleted (with its simulation),
        giesta:fault:ring_removed_ldo, giesta:fault:ring_removed_bias,
-       giesta:fault:pair_short_lvs, giesta:fault:pair_short_vout,
-       giesta:fault:ring_gap, giesta:fault:pair_dummies,
-       giesta:fault:regulation_sign
+       giesta:fault:pair_short_lvs, giesta:fault:pair_short_vout and
+       giesta:fault:regulation_sign.
    * - R3. The layout check would find every n-well ring open
      - serious
      - The kit's ntap1 draws no nSD, so a check that looks for Activ with pSD
        or nSD finds no N tap at all.
      - An N tap is Activ inside NWell not covered by pSD, and a P tap is
-       Activ with pSD outside NWell (the plan, section Layout check).
-     - giesta:check:matching
+       Activ with pSD outside NWell.
+     - tests/test_matching.py, where a closed kit ntap1 ring (mirror_p8) and
+       a closed kit ptap1 ring (mirror_n4) pass, the same rings with one gap
+       fail, and a ptap ring turned N type fails. ``make check-layout`` runs
+       the check on both mirrors and both pairs in ``make test``.
    * - R4. The layout check would pass a flattened block
      - serious
      - A block assembled from bare PCells holds no mirror or pair subcell, so
@@ -68,9 +75,13 @@ them.
      - Primitives stay named subcells, the expected instances come from the
        block's netlist, a missing instance or a GDS with none exits 1, and
        each matched row needs a dummy at each end.
-     - tests/test_primitives.py refuses a mirror with dummies = 0. The check
-       itself stands under giesta:check:matching, and its faults under
-       giesta:fault:ring_removed_ldo and giesta:fault:ring_removed_bias.
+     - tests/test_primitives.py refuses a mirror or pair with dummies = 0.
+       tests/test_matching.py fails a GDS with no instance, a missing and an
+       extra instance and a row with a dummy at one end only. The faults
+       mirror_ring_removed and pair_dummies_dropped run in signoff's faults
+       check of the primitives. The ring-removed faults of the blocks stand
+       under giesta:fault:ring_removed_ldo and
+       giesta:fault:ring_removed_bias.
    * - R5. The compensation cannot be built on chip, and the model misses its
        factor of 2
      - serious
@@ -78,10 +89,12 @@ them.
        needs about 0.3 uF on VOUT, and a model without Cc misses the probe's
        unity-gain frequency because gm_pass moves about 147 times across the
        three loads.
-     - Miller Cc from VOUT to the pass gate makes the gate pole dominant after
-       the thesis, section 5.3.2, and the model keeps eq. 4.10's form with the
-       Miller capacitance, the second stage and the right-half-plane zero.
-     - giesta:study:openloop
+     - The dominant pole stays internal after the thesis, section 5.3.2. The
+       first fix, Miller Cc from VOUT to the pass gate, failed in a later
+       probe and in S2 and S4, so the scheme is now chosen by a pole analysis
+       of the schematic with Cc and C_out at 50 pF or less together (R14 to
+       R16), and the model is written for the scheme chosen.
+     - giesta:study:openloop and ldo:spec:phase_margin
    * - R6. CI would run far past 60 minutes
      - serious
      - Each spec fault reruns its row at every corner, so 45 corners at three
@@ -147,8 +160,73 @@ them.
      - The ladder uses at least 800 um2 of rhigh, or rppd.
      - ldo:\* (row vout_mismatch over 40 samples) and giesta:primitive:ladder
 
-Cases from the second review
-----------------------------
+Findings of the second review of the regulator
+----------------------------------------------
+
+The regulator's section of the plan was rewritten after feasibility probes
+at tt and 27 C, and one more reading of the requirements and the whole plan
+found R14 to R19. R14 to R18 are serious and R19 is minor. None of the parts
+they concern is built yet.
+
+.. list-table:: Findings R14 to R19
+   :header-rows: 1
+   :widths: 16 8 28 28 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14. A loop probe at the divider tap misses the compensation loop
+     - serious
+     - With Cc from VOUT into the mirror's diode node, a probe at the divider
+       tap read about 120 deg because the Cc path stayed closed, while a break
+       at the pass gate read -52 deg and a transient oscillated.
+     - Every feedback path from the output starts at VSENSE, so the probe
+       between VOUT and VSENSE cuts them all. A second probe at the pass gate
+       must agree within 5 deg, and a load step is the large-signal check.
+     - ldo:spec:phase_margin, giesta:ldo:undershoot and giesta:ldo:overshoot
+   * - R15. A capacitor from VSENSE to the first stage's output makes positive
+       feedback
+     - serious
+     - Behind a common-source driver into a replica diode, the path from the
+       first stage's output to VOUT does not invert, so 10 pF from VSENSE
+       acts as about -440 pF, a right-half-plane pole.
+     - The capacitor goes to a node whose path to VOUT inverts, or the driver
+       is made non-inverting, and a DC run shows the sign.
+     - ldo:spec:phase_margin (with the sign check on the schematic)
+   * - R16. The driver's minimum current is mirrored into the pass device
+     - serious
+     - A replica diode as the gate's only pull-up copies its minimum current
+       into the pass device, 20 uA for 2 uA at a ratio of 10, which the
+       divider cannot sink, so VOUT climbs toward VIN at no load.
+     - The minimum current flows in a low-impedance pull-up that is not
+       mirrored, sized at ff and 125 C, with its worst-corner current in the
+       budget.
+     - ldo:\* (rows vout at no load and iq, on the schematic)
+   * - R17. 50 dB from VSENSE to the gate is too little for load regulation
+     - serious
+     - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
+       125 C, so 50 dB gives 0.58 to 0.96 mV/mA against 0.5 mV/mA.
+     - At least 60 dB, checked with an operating-point sweep over corners.
+     - ldo:\* (row load_reg at every corner, on the schematic)
+   * - R18. The CI budget had no real margin
+     - serious
+     - With the measured run times instead of targets, the budget came to 56
+       to 60 minutes against 60.
+     - The budget uses measured times, each bench is timed on its first
+       schematic and extracted runs, and a projection past 50 minutes on 2
+       cores reopens the plan before more benches are added.
+     - ldo:\* (the timing of the first regulator runs) and CI's wall time
+   * - R19. Moving the divider tap by one unit may not fail the VOUT row
+     - minor
+     - With 120 units, one unit moves VOUT to 1.2203 or 1.1803 V, inside the
+       1.176 to 1.224 V window.
+     - The ladder has 40 units or fewer, so one unit moves VOUT by about 5 %.
+     - giesta:primitive:ladder and giesta:fault:divider_skew
+
+Cases of a second reading
+-------------------------
 
 The Fix column states the requirement that the part must meet. The remedy
 that the second reading suggested is only one way to meet it.

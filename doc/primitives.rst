@@ -82,6 +82,96 @@ bar below the row ties the bulk.
 The row holds at most 256 active fingers. The finger count of a unit is even
 so that each unit has its source on both sides, where it meets the next unit.
 
+Differential pair
+-----------------
+
+The pair is two rows of hv MOS fingers in a common-centroid pattern. Device A
+takes INP on its gate and OUTP on its drain, and device B takes INN and OUTN.
+Each device is built from unit devices of ``fingers`` fingers. The top row
+reads A B B A and the bottom row reads B A A B, and ``multiplier`` repeats
+the group of four along both rows, so A and B share one centroid in both x
+and y. A dummy row ends each row on both sides and shares the row's outer
+source columns.
+
+The bottom row is the top row mirrored, so both rows face the middle with
+their gates. Each gate is contacted in the middle and runs down on Metal1 to
+a Metal2 gate track. Each row has its own INP and INN tracks, and the
+nearer track carries A in the top row and B in the bottom row, so each
+device gets one near and one far gate track. Metal1 straps beside the
+centre column join the two INP tracks and the two INN tracks.
+
+The sources and drains run away from the middle to three Metal2 tracks
+above the top row and three below the bottom row. The bottom row takes its
+drain tracks in the other order, so each device again gets one near and one
+far track. Metal3 straps over the rows join the top and bottom tracks of S,
+OUTP and OUTN, OUTP left of the centre column, S on it and OUTN right of it.
+A closed guard ring surrounds both rows. Without a ring, a single tap bar
+below the bottom row ties the bulk.
+
+.. list-table:: Pair ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - INP
+     - Metal2 track
+     - gate of device A
+   * - INN
+     - Metal2 track
+     - gate of device B
+   * - OUTP
+     - Metal2 track
+     - drain of device A
+   * - OUTN
+     - Metal2 track
+     - drain of device B
+   * - S
+     - Metal2 track
+     - common source, also the dummies' rail
+   * - B
+     - Metal1 ring
+     - bulk, the substrate (ptap ring) or the n-well (ntap ring)
+
+.. list-table:: Pair parameters
+   :header-rows: 1
+
+   * - Key
+     - Allowed
+     - Meaning
+   * - device
+     - nmos, pmos
+     - device type
+   * - w
+     - 0.3 to 20 um, in steps of 10 nm
+     - finger width
+   * - l
+     - 0.45 to 20 um, in steps of 10 nm
+     - gate length
+   * - fingers
+     - even, 2 to 16
+     - fingers of one unit device
+   * - multiplier
+     - 1 to 8
+     - groups of four units (ABBA or BAAB) in each row
+   * - dummies
+     - 1 to 4
+     - dummy fingers at each end of each row
+   * - guard_ring
+     - ptap or none (nmos), ntap or none (pmos)
+     - ring type
+   * - id_ua
+     - a number in uA
+     - drain current of each side in the testbench
+   * - vcm_v
+     - a number in V
+     - input common-mode voltage of the testbench
+
+Each device has 4 x multiplier x fingers fingers. The pair's gate length
+starts at 0.45 um for PMOS too, although the kit allows 0.4 um, because
+half a column pitch in the middle must hold a gate stub, a gate strap's via
+pad and the Metal1 space between them.
+
 Guard ring
 ----------
 
@@ -134,6 +224,64 @@ Views
      - the list of shapes drawn outside laygo2, or a sentence saying there is none
    * - build/bench/params.sp
      - the testbench parameters taken from the case files
+   * - build/check-layout.list
+     - the cells that ``make check-layout`` checks
+
+Layout check
+------------
+
+Extraction has no substrate coupling, so lvs and the extracted simulations
+cannot see a missing guard ring, and lvs drops shorted dummies. The layout
+check ``giesta.checks.matching`` is therefore the only check of both. You
+run it on every cell that is or holds a mirror or pair with
+
+    make check-layout
+
+which ``make test`` runs too. For one cell you run
+
+    .venv/bin/python -m giesta.checks.matching CELL
+
+It reads ``build/spice/CELL.spice`` and ``build/gds/CELL.gds``. The netlist
+writer marks each mirror and pair subcircuit with a comment line
+``* giesta primitive: mirror`` or ``* giesta primitive: pair``, and the check
+expects one GDS cell of the same name for each marked instance in the
+netlist. Each primitive must therefore stay a named subcell in the layout of
+a block. For each instance it checks two things.
+
+1. A closed tap ring surrounds every gate of the instance. The tap region is
+   merged over the whole layout, so a ring drawn by the block counts too,
+   and the gates must lie in one hole of one merged tap polygon. A P tap is
+   Activ with pSD outside NWell, and it must surround an NMOS instance. An
+   N tap is Activ inside NWell not covered by pSD, because the kit's ntap1
+   draws no nSD, and it must surround a PMOS instance.
+2. Each row of the instance ends in a dummy gate at both ends. A dummy gate
+   is one whose gate and the diffusion on both sides of it share one net.
+
+It prints one line for each instance and then a summary line with its run
+time. A miss prints one of the phrases in the table, and the exit status is
+0 when every instance passes, 1 on any miss and 2 when it cannot read the
+netlist or the GDS.
+
+.. list-table:: Misses of the layout check
+   :header-rows: 1
+
+   * - Phrase
+     - Meaning
+   * - no closed P tap ring, no closed N tap ring
+     - no tap loop of the right type holds all gates of the instance
+   * - no dummy gate at the left end of row 1
+     - the row's first or last gate is not a dummy (rows count from the bottom)
+   * - expected instance missing
+     - the netlist has more instances of the cell than the GDS places
+   * - instance not in the netlist
+     - the GDS places an instance that the netlist does not have
+   * - no mirror or pair instance found
+     - the cell holds no marked instance at all, as a flattened block would
+
+Guard ring and dummy row cells hold no mirror or pair, so ``make
+check-layout`` does not run them. A mirror or pair built with
+``guard_ring = "none"`` fails the check on its own, because only the block
+around it can close the ring.
 
 Mirror testbench
 ----------------
@@ -174,3 +322,28 @@ allows only about 0.1 V of difference between the drains.
    * - ratio deviation sigma over 40 mismatch samples, mirror_p8
      - 1.17 %
      - tt_rtyp_ctyp, 27 C
+
+Pair testbench
+--------------
+
+``benches/pair.sp`` measures both default pairs in one deck. It ties each
+device's gate to its own drain, draws the case's drain current ``id_ua``
+from each, and sets the common source from a voltage source. Both drain
+currents are therefore equal, and each drain sits at its own gate, so the
+two drains differ only by the offset. The deck then moves the source
+voltage eight times by the error of INN against the case's common-mode
+voltage ``vcm_v`` and prints what is left as ``pair_p_cm_error_mv`` and
+``pair_n_cm_error_mv``. It prints ``offset_mv``, which is abs(VGS(A) -
+VGS(B)) = abs(V(INP) - V(INN)), once for each pair, and the signed
+``offset_signed_mv`` once a run for the mismatch row.
+
+A servo that holds both drains at the common mode and drives INP until the
+drain currents agree reads the same figure, but on the extracted netlists
+it settled on false balances at -40 C, so the deck uses no loop.
+
+``tests/test_pair_bench.py`` runs the deck at tt and 27 C on the schematic
+netlists, with 1 mV in series with one gate at a time. It reads -1 mV with
+1 mV in A's gate and +1 mV in B's gate, within 10 uV, for both pairs, and
+below 1 uV with no source. pair_n reads 0.995 mV for the planted 1 mV,
+because device A's drain moves with its gate, and so the deck reads an
+NMOS offset about 0.5 % low.

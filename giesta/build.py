@@ -5,7 +5,8 @@ import sys
 
 from giesta import cases
 from giesta.export import lg2json, netlist
-from giesta.primitives import dummy_row, guard_ring, mirror
+from giesta.export.netlist import MATCHED_KINDS
+from giesta.primitives import dummy_row, guard_ring, mirror, pair
 from giesta.tech.probe import ProbeTable
 from giesta.tech.templates import load
 
@@ -19,6 +20,9 @@ def generate(case, templates, table):
     if case.kind == "mirror":
         return mirror.build(case.name, case.device, case.w, case.l, case.fingers, case.multiplier, case.ratio,
                             case.dummies, case.guard_ring, templates, table)
+    if case.kind == "pair":
+        return pair.build(case.name, case.device, case.w, case.l, case.fingers, case.multiplier, case.dummies,
+                          case.guard_ring, templates, table)
     raise ValueError(f"no generator for primitive {case.kind}")
 
 
@@ -31,6 +35,9 @@ def bench_parameters(found):
             lines.append(f".param {case.name}_ratio = {case.ratio[0]}")
             for index, ratio in enumerate(case.ratio[1:], start=2):
                 lines.append(f".param {case.name}_ratio{index} = {ratio}")
+        if case.kind == "pair":
+            lines.append(f".param {case.name}_id = {case.id_ua:g}u")
+            lines.append(f".param {case.name}_vcm = {case.vcm_v:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -48,6 +55,11 @@ def fallback_report(primitives):
         lines.append(f"There is none. In {names} and their subcells every device is a kit PCell, and every wire, "
                      "via, well, tap bar and port comes from the laygo2 Design.")
     return "\n".join(lines) + "\n"
+
+
+def holds_matched(primitive):
+    """Tell whether a cell is, or holds, a mirror or pair that the layout check must find."""
+    return any(cell.kind in MATCHED_KINDS for cell in primitive.hierarchy())
 
 
 def main(arguments=None):
@@ -85,6 +97,8 @@ def main(arguments=None):
     (out / "report" / "fallback.rst").write_text(fallback_report(primitives))
     (out / "bench" / "params.sp").write_text(bench_parameters(found))
     (out / "cells.list").write_text("".join(f"{primitive.name}\n" for primitive in primitives))
+    (out / "check-layout.list").write_text("".join(f"{primitive.name}\n" for primitive in primitives
+                                                   if holds_matched(primitive)))
     print(f"build: wrote {len(primitives)} cells to {out}")
     return 0
 

@@ -70,7 +70,21 @@ class Mirror(Case):
     iin_ua: float = number("uA")
 
 
-KINDS = {kind.kind: kind for kind in (GuardRing, DummyRow, Mirror)}
+@dataclass
+class Pair(Case):
+    kind: ClassVar[str] = "pair"
+    device: str = choice(*DEVICES)
+    w: float = number("um")
+    l: float = number("um")
+    fingers: int
+    multiplier: int
+    dummies: int
+    guard_ring: str = choice(*RINGS)
+    id_ua: float = number("uA")
+    vcm_v: float = number("V")
+
+
+KINDS = {kind.kind: kind for kind in (GuardRing, DummyRow, Mirror, Pair)}
 
 
 # Test value types

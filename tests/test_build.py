@@ -66,7 +66,7 @@ def build(out, *files):
 def written(out):
     """Every file in the view folders and the cell list"""
     files = [path for folder in VIEW_FOLDERS for path in (out / folder).glob("**/*")]
-    return files + [path for path in [out / "cells.list"] if path.exists()]
+    return files + [path for path in [out / "cells.list", out / "check-layout.list"] if path.exists()]
 
 
 @pytest.fixture(scope="module")
@@ -95,7 +95,7 @@ def test_out_of_range_case_exits_2_and_writes_nothing(tmp_path):
 @pytest.mark.parametrize("text, named, allowed", [
     (RING_WITHOUT_HEIGHT, 'key "inner_height" is missing', "a number in um"),
     (RING_WITH_STRING_WIDTH, 'key "inner_width" must be', "a number in um"),
-    (WIDGET, 'unknown primitive "widget"', "[[guard_ring]], [[dummy_row]] and [[mirror]]"),
+    (WIDGET, 'unknown primitive "widget"', "[[guard_ring]], [[dummy_row]], [[mirror]] and [[pair]]"),
 ], ids=["missing_key", "wrong_type", "unknown_primitive"])
 def test_bad_case_file_exits_2_naming_file_key_and_allowed(tmp_path, text, named, allowed):
     path = tmp_path / "bad.toml"
@@ -122,7 +122,7 @@ def test_default_build_writes_each_cell(default_build):
     out, _ = default_build
     names = [case.name for case in cases.load(DEFAULTS)]
 
-    assert len(names) == 4
+    assert len(names) == 6
     for name in names:
         assert (out / "lg2" / f"{name}.json").is_file(), name
         assert f".subckt {name} " in (out / "spice" / f"{name}.spice").read_text(), name
@@ -139,6 +139,27 @@ def test_default_build_writes_bench_parameters_from_cases(default_build):
     for case in mirrors:
         assert float(params[f"{case.name}_iin"].removesuffix("u")) == case.iin_ua, case.name
         assert int(params[f"{case.name}_ratio"]) == case.ratio[0], case.name
+
+
+def test_default_build_writes_pair_parameters_from_cases(default_build):
+    out, _ = default_build
+    lines = (out / "bench" / "params.sp").read_text().splitlines()
+    params = dict(re.fullmatch(r"\.param (\w+) = (\S+)", line).groups() for line in lines if line.startswith(".param"))
+    pairs = [case for case in cases.load(DEFAULTS) if case.kind == "pair"]
+
+    assert [case.name for case in pairs] == ["pair_p", "pair_n"]
+    for case in pairs:
+        assert float(params[f"{case.name}_id"].removesuffix("u")) == case.id_ua, case.name
+        assert float(params[f"{case.name}_vcm"]) == case.vcm_v, case.name
+
+
+def test_default_build_lists_the_cells_to_check(default_build):
+    out, _ = default_build
+    matched = [case.name for case in cases.load(DEFAULTS) if case.kind in ("mirror", "pair")]
+
+    assert (out / "check-layout.list").read_text().split() == matched
+    for name in matched:
+        assert "* giesta primitive: " in (out / "spice" / f"{name}.spice").read_text(), name
 
 
 def test_default_build_writes_fallback_report(default_build):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from giesta.cases import CaseError, DummyRow, GuardRing, Mirror, load
+from giesta.cases import CaseError, DummyRow, GuardRing, Mirror, Pair, load
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -75,12 +75,25 @@ def test_defaults_load():
         ("dummy_row", "dummy_row_n"),
         ("mirror", "mirror_n4"),
         ("mirror", "mirror_p8"),
+        ("pair", "pair_p"),
+        ("pair", "pair_n"),
     ]
-    ring, row, nmos, pmos = cases
+    ring, row, nmos, pmos, pair_p, pair_n = cases
     assert ring == GuardRing("guard_ring_p", "ptap", 8.0, 4.0)
     assert row == DummyRow("dummy_row_n", "nmos", 2.0, 1.0, 4)
     assert nmos == Mirror("mirror_n4", "nmos", 2.0, 1.0, 2, 1, [4], 1, "ptap", 10.0)
     assert (pmos.device, pmos.ratio, pmos.guard_ring, pmos.iin_ua) == ("pmos", [8], "ntap", 5.0)
+    assert pair_p == Pair("pair_p", "pmos", 4.0, 2.0, 2, 1, 1, "ntap", 4.0, 0.6)
+    assert (pair_n.device, pair_n.guard_ring, pair_n.vcm_v) == ("nmos", "ptap", 1.2)
+
+
+def test_pair_without_common_mode_is_refused(tmp_path):
+    keys = {"name": "pair_a", "device": "pmos", "w": 4.0, "l": 2.0, "fingers": 2, "multiplier": 1, "dummies": 1,
+            "guard_ring": "ntap", "id_ua": 4.0}
+    message = refused(write(tmp_path, ("pair", keys)))
+
+    assert '[[pair]] case "pair_a"' in message
+    assert 'key "vcm_v" is missing. It must be a number in V.' in message
 
 
 def test_integer_taken_as_number(tmp_path):
@@ -143,7 +156,7 @@ def test_unknown_primitive(tmp_path):
     message = refused(write(tmp_path, ("mirror", MIRROR), ("widget", {"name": "widget_a"})))
 
     assert 'unknown primitive "widget"' in message
-    assert "[[guard_ring]], [[dummy_row]] and [[mirror]]" in message
+    assert "[[guard_ring]], [[dummy_row]], [[mirror]] and [[pair]]" in message
 
 
 def test_string_outside_list(tmp_path):
@@ -205,7 +218,7 @@ def test_command_lists_cases():
 
     assert result.returncode == 0
     assert [line.split()[2] for line in result.stdout.splitlines()] == [
-        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8"]
+        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n"]
     assert result.stderr == ""
 
 

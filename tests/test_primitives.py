@@ -3,7 +3,7 @@
 import pytest
 
 from giesta.export import lg2json
-from giesta.primitives import dummy_row, guard_ring, mirror
+from giesta.primitives import dummy_row, guard_ring, mirror, pair
 from giesta.tech.templates import load
 
 # Sizes inside every limit, in um, one set a primitive
@@ -11,6 +11,8 @@ RING = {"tap": "ptap", "inner_width": 8.0, "inner_height": 4.0}
 ROW = {"device": "nmos", "w": 2.0, "l": 1.0, "fingers": 4}
 MIRROR = {"device": "nmos", "w": 2.0, "l": 1.0, "fingers": 2, "multiplier": 1, "ratio": [4], "dummies": 1,
           "guard_ring_type": "ptap"}
+PAIR = {"device": "nmos", "w": 2.0, "l": 2.0, "fingers": 2, "multiplier": 1, "dummies": 1,
+        "guard_ring_type": "ptap"}
 PMOS = {"device": "pmos", "guard_ring_type": "ntap"}
 
 
@@ -41,6 +43,10 @@ def build_row(**changes):
 
 def build_mirror(**changes):
     return mirror.build("mirror", **{**MIRROR, **changes}, templates=STOP_TEMPLATES, table=STOP)
+
+
+def build_pair(**changes):
+    return pair.build("pair", **{**PAIR, **changes}, templates=STOP_TEMPLATES, table=STOP)
 
 
 def refused(build, changes, parameter, value, allowed):
@@ -121,6 +127,32 @@ def test_mirror_refuses(changes, parameter, value, allowed):
     refused(build_mirror, changes, parameter, value, allowed)
 
 
+# Refuse each pair value just past its limits
+
+@pytest.mark.parametrize("changes, parameter, value, allowed", [
+    ({"device": "cmos"}, "device", "'cmos'", "'nmos', 'pmos'"),
+    ({"w": 0.29}, "w", "0.29 um", "0.3 to 20 um"),
+    ({"w": 20.01}, "w", "20.01 um", "0.3 to 20 um"),
+    ({"w": 0.305}, "w", "0.305 um", "multiple of 10 nm"),
+    ({"l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
+    ({"l": 20.01}, "l", "20.01 um", "0.45 to 20 um"),
+    ({"l": 2.005}, "l", "2.005 um", "multiple of 10 nm"),
+    ({**PMOS, "l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
+    ({**PMOS, "l": 20.01}, "l", "20.01 um", "0.4 to 20 um"),
+    ({"fingers": 1}, "fingers", "1", "2 to 16"),
+    ({"fingers": 17}, "fingers", "17", "2 to 16"),
+    ({"fingers": 3}, "fingers", "3", "an even number from 2 to 16"),
+    ({"multiplier": 0}, "multiplier", "0", "1 to 8"),
+    ({"multiplier": 9}, "multiplier", "9", "1 to 8"),
+    ({"dummies": 0}, "dummies", "0", "1 to 4"),
+    ({"dummies": 5}, "dummies", "5", "1 to 4"),
+    ({"guard_ring_type": "ntap"}, "guard_ring", "'ntap'", "'ptap', 'none'"),
+    ({**PMOS, "guard_ring_type": "ptap"}, "guard_ring", "'ptap'", "'ntap', 'none'"),
+])
+def test_pair_refuses(changes, parameter, value, allowed):
+    refused(build_pair, changes, parameter, value, allowed)
+
+
 # Pass each value just inside its limits
 
 @pytest.mark.parametrize("changes", [
@@ -150,6 +182,15 @@ def test_dummy_row_checks_pass(changes):
 ])
 def test_mirror_checks_pass(changes):
     mirror.check(**{**MIRROR, **changes})
+
+
+@pytest.mark.parametrize("changes", [
+    {"w": 0.3}, {"w": 20.0}, {"l": 0.45}, {"l": 20.0}, {**PMOS, "l": 0.45}, {**PMOS, "l": 20.0},
+    {"fingers": 2}, {"fingers": 16}, {"multiplier": 1}, {"multiplier": 8}, {"dummies": 4},
+    {"guard_ring_type": "none"}, {**PMOS, "guard_ring_type": "none"},
+])
+def test_pair_checks_pass(changes):
+    pair.check(**{**PAIR, **changes})
 
 
 # Build the smallest cells in full
@@ -202,3 +243,32 @@ def test_unit_order_keeps_counts_of_two_outputs(counts):
     assert {name: order.count(name) for name, _ in counts} == dict(counts)
     assert len(order) == sum(count for _, count in counts)
     assert order == order[::-1]
+
+
+# Place the pair's units about a common centre
+
+@pytest.mark.parametrize("multiplier", [1, 2, 3])
+def test_pair_rows_share_one_centroid(multiplier):
+    positions = {"A": [], "B": []}
+    for row, y in (("top", 1), ("bottom", -1)):
+        order = pair.unit_order(multiplier, row)
+        print(f"pair multiplier {multiplier}, {row} row: {''.join(order)}")
+        for index, unit in enumerate(order):
+            positions[unit].append((index - (len(order) - 1) / 2, y))
+
+    for unit, points in positions.items():
+        assert len(points) == 4 * multiplier, unit
+        assert sum(x for x, _ in points) == 0, unit
+        assert sum(y for _, y in points) == 0, unit
+
+
+def test_pair_builds_at_smallest_sizes(templates, probe_table):
+    cell = pair.build("pair_small", "pmos", 0.3, 0.45, 2, 1, 1, "none", templates, probe_table)
+    devices = {device.name: device for device in cell.devices}
+
+    assert cell.ports == ["INP", "INN", "OUTP", "OUTN", "S", "B"]
+    assert cell.kind == "pair"
+    assert lg2json.export(cell)["top"] == "pair_small"
+    assert devices["MA"].nodes == ["OUTP", "INP", "S", "B"]
+    assert devices["MB"].nodes == ["OUTN", "INN", "S", "B"]
+    assert devices["MA"].params == devices["MB"].params == {"w": 2400, "l": 450, "ng": 8}

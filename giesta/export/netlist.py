@@ -4,6 +4,11 @@
 # Give no device m=, because ngspice can drop m= on a subcircuit silently.
 # A repeated device is written as a repeated instance instead.
 
+# Mark each matched primitive's subcircuit, so that the layout check knows
+# which instances it must find in the GDS
+MATCHED_KINDS = ("mirror", "pair")
+MARKER = "* giesta primitive:"
+
 
 def _value(key, value):
     if key in ("w", "l"):
@@ -12,7 +17,8 @@ def _value(key, value):
 
 
 def subcircuit(primitive):
-    lines = [f".subckt {primitive.name} {' '.join(primitive.ports)}"]
+    lines = [f"{MARKER} {primitive.kind}"] if primitive.kind in MATCHED_KINDS else []
+    lines.append(f".subckt {primitive.name} {' '.join(primitive.ports)}")
     for device in primitive.devices:
         params = " ".join(f"{key}={_value(key, value)}" for key, value in device.params.items())
         line = f"X{device.name} {' '.join(device.nodes)} {device.model}"

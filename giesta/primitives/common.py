@@ -18,6 +18,7 @@ class Primitive:
     design: Design
     ports: list
     devices: list = field(default_factory=list)
+    kind: str = ""
     subcells: list = field(default_factory=list)
     fallback: list = field(default_factory=list)
 

@@ -141,5 +141,5 @@ def build(name, device, w, l, fingers, multiplier, ratio, dummies, guard_ring_ty
         devices.append(Device(f"M{net}", model, [net, "IN", "S", "B"],
                               {"w": finger_width * count, "l": length, "ng": count}))
     return Primitive(name=name, design=design, ports=["IN"] + outputs + ["S", "B"], devices=devices,
-                     subcells=subcells)
+                     subcells=subcells, kind="mirror")
 

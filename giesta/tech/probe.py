@@ -90,6 +90,10 @@ def build(requests, output, work):
     if "PDK_ROOT" not in environment:
         raise ValueError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     environment["KLAYOUT_PATH"] = os.path.join(environment["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+
+    # Keep the kit's PCell library out of /tmp, where it writes and deletes
+    # files of fixed names that a second KLayout run may be reading
+    environment["TMPDIR"] = str(work)
     result = subprocess.run(["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"request={request_path}", "-rd",
                              f"output={output}"], env=environment, capture_output=True, text=True)
     if result.returncode != 0:

@@ -36,3 +36,27 @@ ratio = [8]                    # count, output k has ratio[k] x multiplier unit 
 dummies = 1                    # count, dummy fingers at each row end
 guard_ring = "ntap"            # ptap, ntap or none
 iin_ua = 5.0                   # uA, the testbench's input current
+
+[[pair]]
+name = "pair_p"                # cell name
+device = "pmos"                # nmos or pmos
+w = 4.0                        # um, finger width
+l = 2.0                        # um, gate length
+fingers = 2                    # count, of one unit device
+multiplier = 1                 # count, ABBA groups in each row
+dummies = 1                    # count, dummy fingers at each row end
+guard_ring = "ntap"            # ptap, ntap or none
+id_ua = 4.0                    # uA, the testbench's drain current of each side
+vcm_v = 0.6                    # V, the testbench's input common-mode voltage
+
+[[pair]]
+name = "pair_n"                # cell name
+device = "nmos"                # nmos or pmos
+w = 4.0                        # um, finger width
+l = 2.0                        # um, gate length
+fingers = 2                    # count, of one unit device
+multiplier = 1                 # count, ABBA groups in each row
+dummies = 1                    # count, dummy fingers at each row end
+guard_ring = "ptap"            # ptap, ntap or none
+id_ua = 4.0                    # uA, the testbench's drain current of each side
+vcm_v = 1.2                    # V, the testbench's input common-mode voltage

@@ -5,9 +5,11 @@ CMOS, built on the kit's sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim
 devices. The blocks planned on these primitives are a capless linear regulator
 and a constant-gm bias block.
 
-This release holds the technology layer and three primitives, which are the
-guard ring, the dummy row and the current mirror. Everything else that is
-planned, and every figure that is not met yet, is listed in signoff/pending.
+This release holds the technology layer, four primitives, which are the
+guard ring, the dummy row, the current mirror and the common-centroid
+differential pair, and the layout check of dummies and guard rings.
+Everything else that is planned, and every figure that is not met yet, is
+listed in signoff/pending.
 
 ## Requirements
 
@@ -33,8 +35,8 @@ The views are written to build/, and nothing is written outside build/ and
 
     make test
 
-It runs the unit tests and `signoff run signoff/primitives.toml`, and it prints
-signoff/pending last. The last line that signoff prints is its verdict. Only
+It runs the unit tests, the layout check (`make check-layout`) and `signoff run
+signoff/primitives.toml`, and it prints signoff/pending last. The last line that signoff prints is its verdict. Only
 SIGNOFF PASS means that the cells are signed off. SIGNOFF OPEN means that some
 items failed and that every one of them is listed in signoff/pending. signoff
 writes its full report to build/signoff/primitives/report.json.
@@ -64,19 +66,23 @@ each key gives its unit.
 | guard_ring | tap | "ptap" or "ntap" | | ptap1 ring in the substrate or ntap1 ring in an n-well |
 | guard_ring | inner_width | number | um | width of the box inside the ring |
 | guard_ring | inner_height | number | um | height of the box inside the ring |
-| dummy_row, mirror | device | "nmos" or "pmos" | | sg13_hv_nmos or sg13_hv_pmos |
-| dummy_row, mirror | w | number | um | finger width |
-| dummy_row, mirror | l | number | um | gate length |
+| dummy_row, mirror, pair | device | "nmos" or "pmos" | | sg13_hv_nmos or sg13_hv_pmos |
+| dummy_row, mirror, pair | w | number | um | finger width |
+| dummy_row, mirror, pair | l | number | um | gate length |
 | dummy_row | fingers | integer | | fingers in the row |
-| mirror | fingers | integer | | fingers of one unit device |
+| mirror, pair | fingers | integer | | fingers of one unit device |
 | mirror | multiplier | integer | | unit devices on the input side |
 | mirror | ratio | list of integers | | output k has ratio[k] x multiplier unit devices |
-| mirror | dummies | integer | | dummy fingers at each end of the row |
-| mirror | guard_ring | "ptap", "ntap" or "none" | | ring around the mirror |
+| pair | multiplier | integer | | groups of four unit devices (ABBA on top, BAAB below) in each row |
+| mirror, pair | dummies | integer | | dummy fingers at each end of each row |
+| mirror, pair | guard_ring | "ptap", "ntap" or "none" | | ring around the cell |
 | mirror | iin_ua | number | uA | input current of the testbench |
+| pair | id_ua | number | uA | drain current of each side in the testbench |
+| pair | vcm_v | number | V | input common-mode voltage of the testbench |
 
 The mirror's ports are IN and OUT1 to OUTk, one for each entry of ratio, with
-S and B. You may write a number as an integer (2 for 2.0), but you must write an
+S and B. The pair's ports are INP, INN, OUTP, OUTN, S and B, and OUTP is the
+drain of the device whose gate is INP. You may write a number as an integer (2 for 2.0), but you must write an
 integer without a decimal point.
 
 `make` reads every case file first. A missing key, a value of the wrong type, an
@@ -98,10 +104,11 @@ allowed range, and nothing is written to build/.
 | layout | build/gds/CELL.gds | one top cell, with the kit's PCells and the cell's dummy rows and ring as named subcells |
 | netlist | build/spice/CELL.spice | the SPICE subcircuit |
 | fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
-| testbench parameters | build/bench/params.sp | each mirror's input current and ratios, from the case file |
+| testbench parameters | build/bench/params.sp | each mirror's input current and ratios and each pair's current and common mode, from the case file |
+| layout check list | build/check-layout.list | the cells that `make check-layout` checks |
 
-doc/primitives.rst describes each primitive's layout, ports and parameters and
-the mirror testbench with its figures. doc/design_review.rst lists each
+doc/primitives.rst describes each primitive's layout, ports and parameters,
+the layout check, and the mirror and pair testbenches with their figures. doc/design_review.rst lists each
 finding of the plan's design review with the test or run that covers it.
 
 ## Continuous integration
