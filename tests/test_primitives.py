@@ -45,6 +45,21 @@ def build_mirror(**changes):
     return mirror.build("mirror", **{**MIRROR, **changes}, templates=STOP_TEMPLATES, table=STOP)
 
 
+# Values just past the limits that mirrors and pairs share
+MATCHED_REFUSALS = [
+    ({"device": "cmos"}, "device", "'cmos'", "'nmos', 'pmos'"),
+    ({"w": 0.29}, "w", "0.29 um", "0.3 to 20 um"),
+    ({"w": 20.01}, "w", "20.01 um", "0.3 to 20 um"),
+    ({"w": 0.305}, "w", "0.305 um", "multiple of 10 nm"),
+    ({"l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
+    ({"l": 20.01}, "l", "20.01 um", "0.45 to 20 um"),
+    ({"dummies": 0}, "dummies", "0", "1 to 4"),
+    ({"dummies": 5}, "dummies", "5", "1 to 4"),
+    ({"guard_ring_type": "ntap"}, "guard_ring", "'ntap'", "'ptap', 'none'"),
+    ({**PMOS, "guard_ring_type": "ptap"}, "guard_ring", "'ptap'", "'ntap', 'none'"),
+]
+
+
 def build_pair(**changes):
     return pair.build("pair", **{**PAIR, **changes}, templates=STOP_TEMPLATES, table=STOP)
 
@@ -95,14 +110,8 @@ def test_dummy_row_refuses(changes, parameter, value, allowed):
 
 # Refuse each mirror value just past its limits
 
-@pytest.mark.parametrize("changes, parameter, value, allowed", [
-    ({"device": "cmos"}, "device", "'cmos'", "'nmos', 'pmos'"),
-    ({"w": 0.29}, "w", "0.29 um", "0.3 to 20 um"),
+@pytest.mark.parametrize("changes, parameter, value, allowed", MATCHED_REFUSALS + [
     ({"w": 0.295}, "w", "0.295 um", "0.3 to 20 um"),
-    ({"w": 20.01}, "w", "20.01 um", "0.3 to 20 um"),
-    ({"w": 0.305}, "w", "0.305 um", "multiple of 10 nm"),
-    ({"l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
-    ({"l": 20.01}, "l", "20.01 um", "0.45 to 20 um"),
     ({"l": 1.005}, "l", "1.005 um", "multiple of 10 nm"),
     ({**PMOS, "l": 0.39}, "l", "0.39 um", "0.4 to 20 um"),
     ({**PMOS, "l": 20.01}, "l", "20.01 um", "0.4 to 20 um"),
@@ -117,10 +126,6 @@ def test_dummy_row_refuses(changes, parameter, value, allowed):
     ({"ratio": [4, 17]}, "ratio[1]", "17", "1 to 16"),
     ({"ratio": []}, "ratio", "[]", "1 to 8 outputs"),
     ({"ratio": [1] * 9}, "ratio", "[1, 1, 1, 1, 1, 1, 1, 1, 1]", "1 to 8 outputs"),
-    ({"dummies": 0}, "dummies", "0", "1 to 4"),
-    ({"dummies": 5}, "dummies", "5", "1 to 4"),
-    ({"guard_ring_type": "ntap"}, "guard_ring", "'ntap'", "'ptap', 'none'"),
-    ({**PMOS, "guard_ring_type": "ptap"}, "guard_ring", "'ptap'", "'ntap', 'none'"),
     ({"ratio": [16] * 8}, "total fingers", "258", "2 to 256"),
 ])
 def test_mirror_refuses(changes, parameter, value, allowed):
@@ -129,25 +134,15 @@ def test_mirror_refuses(changes, parameter, value, allowed):
 
 # Refuse each pair value just past its limits
 
-@pytest.mark.parametrize("changes, parameter, value, allowed", [
-    ({"device": "cmos"}, "device", "'cmos'", "'nmos', 'pmos'"),
-    ({"w": 0.29}, "w", "0.29 um", "0.3 to 20 um"),
-    ({"w": 20.01}, "w", "20.01 um", "0.3 to 20 um"),
-    ({"w": 0.305}, "w", "0.305 um", "multiple of 10 nm"),
-    ({"l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
-    ({"l": 20.01}, "l", "20.01 um", "0.45 to 20 um"),
+@pytest.mark.parametrize("changes, parameter, value, allowed", MATCHED_REFUSALS + [
     ({"l": 2.005}, "l", "2.005 um", "multiple of 10 nm"),
     ({**PMOS, "l": 0.44}, "l", "0.44 um", "0.45 to 20 um"),
-    ({**PMOS, "l": 20.01}, "l", "20.01 um", "0.4 to 20 um"),
+    ({**PMOS, "l": 20.01}, "l", "20.01 um", "0.45 to 20 um"),
     ({"fingers": 1}, "fingers", "1", "2 to 16"),
     ({"fingers": 17}, "fingers", "17", "2 to 16"),
     ({"fingers": 3}, "fingers", "3", "an even number from 2 to 16"),
     ({"multiplier": 0}, "multiplier", "0", "1 to 8"),
     ({"multiplier": 9}, "multiplier", "9", "1 to 8"),
-    ({"dummies": 0}, "dummies", "0", "1 to 4"),
-    ({"dummies": 5}, "dummies", "5", "1 to 4"),
-    ({"guard_ring_type": "ntap"}, "guard_ring", "'ntap'", "'ptap', 'none'"),
-    ({**PMOS, "guard_ring_type": "ptap"}, "guard_ring", "'ptap'", "'ntap', 'none'"),
 ])
 def test_pair_refuses(changes, parameter, value, allowed):
     refused(build_pair, changes, parameter, value, allowed)

@@ -35,8 +35,8 @@ MINIMUM_LENGTH = 0.45
 
 def check(device, w, l, fingers, multiplier, dummies, guard_ring_type):
     """Check every parameter and return the sizes in nm."""
-    finger_width, length = dummy_row.check_device(device, w, l, fingers, fingers_range=(2, 16))
     check_range("l", l, MINIMUM_LENGTH, 20.0, "um")
+    finger_width, length = dummy_row.check_device(device, w, l, fingers, fingers_range=(2, 16))
     if fingers % 2:
         raise ValueError(f"fingers = {fingers} is not allowed: an even number from 2 to 16, "
                          f"so that each unit device has its source on both sides")
