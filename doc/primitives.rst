@@ -347,3 +347,34 @@ netlists, with 1 mV in series with one gate at a time. It reads -1 mV with
 below 1 uV with no source. pair_n reads 0.995 mV for the planted 1 mV,
 because device A's drain moves with its gate, and so the deck reads an
 NMOS offset about 0.5 % low.
+
+The systematic offsets of both pairs lie below 1 uV at every corner. That is
+ngspice's default voltage tolerance, and two extractions of the same layout,
+whose node names came out in another order, gave 0.0000004 mV and
+0.00089 mV for pair_p at ff_rbcs_cbcs and 125 C. The figure therefore says
+only that the layout's wiring adds less than about 1 uV.
+
+.. list-table:: Pair figures on the extracted layouts (.ci/run on a clean clone of commit b30dc7c, signoff run signoff/primitives.toml, 2026-12-24)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - systematic offset, worst of both pairs (limit 0.5 mV)
+     - 0.00089 mV
+     - pair_p, ff_rbcs_cbcs and ff_rwcs_cwcs, 125 C
+   * - systematic offset, pair_n worst
+     - 0.000027 mV
+     - fs_rtyp_ctyp, 125 C
+   * - offset sigma over 40 mismatch samples, pair_p
+     - 0.80 mV
+     - tt_rtyp_ctyp, 27 C
+   * - offset sigma over 40 mismatch samples, pair_n
+     - 1.13 mV
+     - tt_rtyp_ctyp, 27 C
+   * - area of pair_p and pair_n
+     - 557 and 504 um2
+     - signoff's lvs figure
+   * - run time of the layout check on pair_p, the largest cell
+     - 0.015 s
+     - ``make check-layout`` in the same run
