@@ -43,6 +43,12 @@ let n_cm_error = abs(v(inn_n) - v(ref_n)) * 1000
 echo "pair_p_cm_error_mv = $&p_cm_error"
 echo "pair_n_cm_error_mv = $&n_cm_error"
 
+* Print each pair's gate-source voltage, which sets the tail's headroom
+let p_vsg = v(s_p) - v(inn_p)
+let n_vgs = v(inn_n) - v(s_n)
+echo "pair_p_vsg_v = $&p_vsg"
+echo "pair_n_vgs_v = $&n_vgs"
+
 * Take each offset as VGS(A) - VGS(B) in mV, with the sources shared
 let p_signed = (v(inp_p) - v(inn_p)) * 1000
 let n_signed = (v(inp_n) - v(inn_n)) * 1000

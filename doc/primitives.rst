@@ -337,6 +337,16 @@ voltage ``vcm_v`` and prints what is left as ``pair_p_cm_error_mv`` and
 VGS(B)) = abs(V(INP) - V(INN)), once for each pair, and the signed
 ``offset_signed_mv`` once a run for the mismatch row.
 
+The deck also prints each pair's gate-source voltage at its common mode,
+``pair_p_vsg_v`` and ``pair_n_vgs_v``, because the tail needs the common
+mode plus that voltage below the supply. B sits at 3.3 V for pair_p, so its
+body effect is large. With ``signoff sim signoff/primitives.toml pair
+--schematic`` at 4 uA, pair_p's VSG ran from 1.19 V (ff, 125 C) to 1.39 V
+(ss, -40 C). The same command with pair_p's B moved to S in a copy of the
+deck, not kept, gave 0.64 V (tt, 125 C) to 0.87 V (ss, -40 C). At a 0.6 V
+common mode and VIN of 1.5 V, that leaves the tail 0.03 V at ss and -40 C
+even with the well on S.
+
 A servo that holds both drains at the common mode and drives INP until the
 drain currents agree reads the same figure, but on the extracted netlists
 it settled on false balances at -40 C, so the deck uses no loop.
