@@ -343,7 +343,8 @@ mode plus that voltage below the supply. B sits at 3.3 V for pair_p, so its
 body effect is large. With ``signoff sim signoff/primitives.toml pair
 --schematic`` at 4 uA, pair_p's VSG ran from 1.19 V (ff, 125 C) to 1.39 V
 (ss, -40 C). The same command with pair_p's B moved to S in a copy of the
-deck, not kept, gave 0.64 V (tt, 125 C) to 0.87 V (ss, -40 C). At a 0.6 V
+deck, not kept and run at tt and ss only, gave 0.64 V (tt, 125 C) to
+0.87 V (ss, -40 C). At a 0.6 V
 common mode and VIN of 1.5 V, that leaves the tail 0.03 V at ss and -40 C
 even with the well on S.
 
