@@ -167,6 +167,10 @@ below the bottom row ties the bulk.
      - a number in V
      - input common-mode voltage of the testbench
 
+The default cases are pair_p, a PMOS pair of 4 um fingers at 2 um length
+for the regulator's input stage at a 0.6 V common mode with an ntap ring,
+and pair_n, the same pair in NMOS with a ptap ring at 1.2 V.
+
 Each device has 4 x multiplier x fingers fingers. The pair's gate length
 starts at 0.45 um for PMOS too, although the kit allows 0.4 um, because
 half a column pitch in the middle must hold a gate stub, a gate strap's via
