@@ -48,12 +48,15 @@ views: build/cells.list
 spice: build/cells.list
 probe: build/cells.list
 
-# Assemble each cell's GDS in KLayout
-gds: build/cells.list
+# Assemble each cell's GDS in KLayout, once for each new cell list
+gds: build/gds/assembled
+
+build/gds/assembled: build/cells.list
 	@mkdir -p build/gds $(SCRATCH)
 	@while read -r cell; do \
 	  TMPDIR=$(SCRATCH) klayout -zz -r giesta/export/assemble.py -rd input=build/lg2/$$cell.json -rd output=build/gds/$$cell.gds; \
 	done < build/cells.list
+	@touch $@
 
 # Check the dummies and guard rings of each cell that holds a mirror or pair.
 # Guard ring and dummy row cells hold none, and the check fails a cell without one.

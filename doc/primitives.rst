@@ -345,8 +345,8 @@ The deck also prints each pair's gate-source voltage at its common mode,
 ``pair_p_vsg_v`` and ``pair_n_vgs_v``, because the tail needs the common
 mode plus that voltage below the supply. B sits at 3.3 V for pair_p, so its
 body effect is large. With ``signoff sim signoff/primitives.toml pair
---schematic`` at 4 uA, pair_p's VSG ran from 1.19 V (ff, 125 C) to 1.39 V
-(ss, -40 C). The same command with pair_p's B moved to S in a copy of the
+--schematic`` at 4 uA, run on 2026-12-25 with the deck of commit 0584457,
+pair_p's VSG ran from 1.19 V (ff, 125 C) to 1.39 V (ss, -40 C). The same command with pair_p's B moved to S in a copy of the
 deck, not kept and run at tt and ss only, gave 0.64 V (tt, 125 C) to
 0.87 V (ss, -40 C). At a 0.6 V
 common mode and VIN of 1.5 V, that leaves the tail 0.03 V at ss and -40 C
@@ -366,7 +366,9 @@ NMOS offset about 0.5 % low.
 The systematic offsets of both pairs lie below 1 uV at every corner. That is
 ngspice's default voltage tolerance, and two extractions of the same layout,
 whose node names came out in another order, gave 0.0000004 mV and
-0.00089 mV for pair_p at ff_rbcs_cbcs and 125 C. The figure therefore says
+0.00089 mV for pair_p at ff_rbcs_cbcs and 125 C. They came from a local
+``make test`` of the tree that became commit b30dc7c and from the CI run in
+the table below. The figure therefore says
 only that the layout's wiring adds less than about 1 uV.
 
 .. list-table:: Pair figures on the extracted layouts (.ci/run on a clean clone of commit b30dc7c, signoff run signoff/primitives.toml, 2026-12-24)

@@ -43,11 +43,8 @@ def build(name, device, w, l, fingers, templates, table):
     margin = OXIDE_MARGIN[device] + TIE_CLEARANCE
     activ_right = pin_box(row.design.instances["row"], f"SD{fingers}")[2] + 70
     tap = {"nmos": "ptap", "pmos": "ntap"}[device]
-    tie = guard_ring.tie_cell(f"{name}_tie", tap, (-margin, -margin, activ_right + margin, top + TIE_CLEARANCE),
-                              templates, table)
-    place(design, tie.design.export_to_template(), "tie", None, 0, 0)
-    left, bottom, right, top = (int(value) for value in tie.design.pins["B"].xy.flatten())
-    pin(design, "B", "Metal1", left, bottom, right, top)
+    tie = guard_ring.enclose(design, name, "none", tap, (-margin, -margin, activ_right + margin, top + TIE_CLEARANCE),
+                             templates, table)
     return Primitive(name=name, design=design, ports=["RAIL", "B"],
                      devices=[Device("ROW", row.name, ["RAIL", "B"])], subcells=[row, tie])
 

@@ -132,3 +132,16 @@ def tie_cell(name, tap, inside, templates, table):
         margin = WELL_MARGIN
         rect(design, "NWell", left - margin, bottom - width - margin, right + margin, top)
     return Primitive(name=name, design=design, ports=["B"])
+
+
+def enclose(design, name, ring, tap, inside, templates, table):
+    """Place a ring of the given type around a box in nm, or a tap bar of the given tap below it for
+    ring "none", label the bulk port B on it, and return the ring or bar cell."""
+    if ring == "none":
+        tie = tie_cell(f"{name}_tie", tap, inside, templates, table)
+    else:
+        tie = ring_cell(f"{name}_ring", ring, *inside, templates, table)
+    place(design, tie.design.export_to_template(), "tie", None, 0, 0)
+    left, bottom, right, top = (int(value) for value in tie.design.pins["B"].xy.flatten())
+    pin(design, "B", "Metal1", left, bottom, right, top)
+    return tie

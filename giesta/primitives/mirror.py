@@ -123,15 +123,7 @@ def build(name, device, w, l, fingers, multiplier, ratio, dummies, guard_ring_ty
     margin = OXIDE_MARGIN[device] + RING_CLEARANCE
     inside = (activ_left - margin, min(POLY_BAR[0], -OXIDE_MARGIN[device] - 180) - RING_CLEARANCE,
               activ_right + margin, track_top + RING_CLEARANCE)
-    if guard_ring_type == "none":
-        tie = guard_ring.tie_cell(f"{name}_tie", RINGS[device][0], inside, templates, table)
-        subcells = [dummies_cell, tie]
-    else:
-        tie = guard_ring.ring_cell(f"{name}_ring", guard_ring_type, *inside, templates, table)
-        subcells = [dummies_cell, tie]
-    place(design, tie.design.export_to_template(), "tie", None, 0, 0)
-    left, bottom, right, upper = (int(value) for value in tie.design.pins["B"].xy.flatten())
-    pin(design, "B", "Metal1", left, bottom, right, upper)
+    tie = guard_ring.enclose(design, name, guard_ring_type, RINGS[device][0], inside, templates, table)
 
     # Describe the devices for the subcircuit
     model = dummy_row.MODELS[device]
@@ -141,5 +133,5 @@ def build(name, device, w, l, fingers, multiplier, ratio, dummies, guard_ring_ty
         devices.append(Device(f"M{net}", model, [net, "IN", "S", "B"],
                               {"w": finger_width * count, "l": length, "ng": count}))
     return Primitive(name=name, design=design, ports=["IN"] + outputs + ["S", "B"], devices=devices,
-                     subcells=subcells, kind="mirror")
+                     subcells=[dummies_cell, tie], kind="mirror")
 

@@ -191,19 +191,13 @@ def build(name, device, w, l, fingers, multiplier, dummies, guard_ring_type, tem
     margin = OXIDE_MARGIN[device] + RING_CLEARANCE
     inside = (activ_left - margin, track_y(drain_tracks["bottom"]["OUTP"]) - 200 - RING_CLEARANCE,
               activ_right + margin, track_y(drain_tracks["top"]["OUTN"]) + 200 + RING_CLEARANCE)
-    if guard_ring_type == "none":
-        tie = guard_ring.tie_cell(f"{name}_tie", RINGS[device][0], inside, templates, table)
-    else:
-        tie = guard_ring.ring_cell(f"{name}_ring", guard_ring_type, *inside, templates, table)
-    place(design, tie.design.export_to_template(), "tie", None, 0, 0)
-    left, bottom, right, upper = (int(value) for value in tie.design.pins["B"].xy.flatten())
-    pin(design, "B", "Metal1", left, bottom, right, upper)
+    tie = guard_ring.enclose(design, name, guard_ring_type, RINGS[device][0], inside, templates, table)
 
     # Describe the devices for the subcircuit
     model = dummy_row.MODELS[device]
     devices = [Device(f"D{row}{side}", dummies_cell.name, ["S", "B"])
                for row in ("T", "B") for side in ("L", "R")]
-    count = 2 * multiplier * 2 * fingers
+    count = 4 * multiplier * fingers
     devices.append(Device("MA", model, ["OUTP", "INP", "S", "B"], {"w": finger_width * count, "l": length,
                                                                    "ng": count}))
     devices.append(Device("MB", model, ["OUTN", "INN", "S", "B"], {"w": finger_width * count, "l": length,
