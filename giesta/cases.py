@@ -13,6 +13,7 @@ from typing import ClassVar
 DEVICES = ("nmos", "pmos")
 TAPS = ("ptap", "ntap")
 RINGS = ("ptap", "ntap", "none")
+RESISTORS = ("rppd", "rhigh")
 CELL_NAME = re.compile(r"[a-z][a-z0-9_]*")
 CELL_NAME_WORDS = "a cell name of lower case letters, digits and underscores that starts with a letter"
 
@@ -84,7 +85,40 @@ class Pair(Case):
     vcm_v: float = number("V")
 
 
-KINDS = {kind.kind: kind for kind in (GuardRing, DummyRow, Mirror, Pair)}
+@dataclass
+class PassArray(Case):
+    kind: ClassVar[str] = "pass_array"
+    w: float = number("um")
+    l: float = number("um")
+    fingers: int
+    columns: int
+    rows: int
+    guard_ring: str = choice("ntap", "none")
+
+
+@dataclass
+class Ladder(Case):
+    kind: ClassVar[str] = "ladder"
+    device: str = choice(*RESISTORS)
+    w: float = number("um")
+    l: float = number("um")
+    units: int
+    dummies: int
+    guard_ring: str = choice("ptap", "none")
+    vtop_v: float = number("V")
+
+
+@dataclass
+class CapArray(Case):
+    kind: ClassVar[str] = "cap_array"
+    w: float = number("um")
+    l: float = number("um")
+    columns: int
+    rows: int
+    dummy_ring: bool
+
+
+KINDS = {kind.kind: kind for kind in (GuardRing, DummyRow, Mirror, Pair, PassArray, Ladder, CapArray)}
 
 
 # Test value types
@@ -104,6 +138,7 @@ def is_integer_list(value):
 # Expected type, its words, its test and its conversion
 TYPES = {
     str: ("a string", lambda value: isinstance(value, str), str),
+    bool: ("true or false", lambda value: isinstance(value, bool), bool),
     float: ("a number", is_number, float),
     int: ("an integer", is_integer, int),
     list[int]: ("a list of integers", is_integer_list, list),

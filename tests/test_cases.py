@@ -156,7 +156,7 @@ def test_unknown_primitive(tmp_path):
     message = refused(write(tmp_path, ("mirror", MIRROR), ("widget", {"name": "widget_a"})))
 
     assert 'unknown primitive "widget"' in message
-    assert "[[guard_ring]], [[dummy_row]], [[mirror]] and [[pair]]" in message
+    assert "[[guard_ring]], [[dummy_row]], [[mirror]], [[pair]], [[pass_array]], [[ladder]] and [[cap_array]]" in message
 
 
 def test_string_outside_list(tmp_path):
@@ -239,3 +239,17 @@ def test_command_refuses_name_in_two_files(tmp_path):
 
     assert result.returncode == 2
     assert 'cell name "guard_ring_p" is already used in' in result.stderr
+
+
+def test_boolean_key_refuses_integer(tmp_path):
+    cap = {"name": "cap_a", "w": 20.0, "l": 20.0, "columns": 2, "rows": 2, "dummy_ring": 1}
+    message = refused(write(tmp_path, ("cap_array", cap)))
+
+    assert 'key "dummy_ring" must be true or false, not the integer 1' in message
+
+
+def test_boolean_key_accepted(tmp_path):
+    cap = {"name": "cap_a", "w": 20.0, "l": 20.0, "columns": 2, "rows": 2, "dummy_ring": False}
+    (case,) = load(write(tmp_path, ("cap_array", cap)))
+
+    assert case.dummy_ring is False

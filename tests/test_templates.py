@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from giesta.tech.probe import mos_params
+from giesta.tech.probe import capacitor_params, mos_params, resistor_params
 
 # Origin of the placed instances
 OFFSET = (1230, -470)
@@ -121,3 +121,40 @@ def test_template_refuses_broken_probe(templates, broken_mos):
         templates[cell].pins(params)
     with pytest.raises(ValueError, match="drawn broken"):
         templates[cell].generate(name="M0", params=params)
+
+
+# Resistor and MIM templates
+
+@pytest.mark.parametrize("device, width, length", [("rppd", 1200, 17000), ("rhigh", 2700, 7000)])
+def test_resistor_pins_are_contact_heads(templates, probe_table, device, width, length):
+    params = resistor_params(device, width, length)
+    entry = probe_table.entry(device, params)
+    pins = templates[device].pins(params)
+
+    heads = sorted(entry["shapes"]["Metal1"], key=lambda box: box[1])
+    assert sorted(pins) == ["END0", "END1"]
+    assert [corners(pins["END0"]), corners(pins["END1"])] == heads
+    assert corners(pins["END0"])[3] < 0 < length < corners(pins["END1"])[1]
+
+
+@pytest.mark.parametrize("device, width, length, words", [
+    ("rppd", 490, 5000, "resistor width 0.49 um"), ("rhigh", 1000, 950, "resistor length 0.95 um"),
+    ("rppd", 1005, 5000, "resistor width 1.005 um")])
+def test_resistor_size_refused(device, width, length, words):
+    with pytest.raises(ValueError, match=words):
+        resistor_params(device, width, length)
+
+
+def test_capacitor_pins_are_plates(templates, probe_table):
+    params = capacitor_params(20000, 10000)
+    entry = probe_table.entry("cmim", params)
+    pins = templates["cmim"].pins(params)
+
+    assert corners(pins["BOT"]) == entry["shapes"]["Metal5"][0]
+    assert corners(pins["TOP"]) == entry["shapes"]["TopMetal1"][0]
+    assert entry["shapes"]["MIM"][0] == [0, 0, 20000, 10000]
+
+
+def test_capacitor_size_refused():
+    with pytest.raises(ValueError, match="cmim 1.13 um by 5 um is not allowed"):
+        capacitor_params(1130, 5000)

@@ -38,6 +38,30 @@ def tap_params(width, height):
     return {"w": microns(width), "l": microns(height)}
 
 
+def resistor_params(device, width, length):
+    """Return the kit's PCell parameters of a straight rppd or rhigh of the given body size in nm.
+
+    The body is drawn unbent (b = 0), because the kit's LVS deck reports a bent
+    resistor's length longer than the PCell's l.
+    """
+    minimum_length = {"rppd": 500, "rhigh": 960}[device]
+    if width < 500 or width % 10:
+        raise ValueError(f"resistor width {width / 1000:g} um is not allowed: "
+                         f"{device} needs 0.5 um or more in steps of 10 nm")
+    if length < minimum_length or length % 10:
+        raise ValueError(f"resistor length {length / 1000:g} um is not allowed: "
+                         f"{device} needs {minimum_length / 1000:g} um or more in steps of 10 nm")
+    return {"w": microns(width), "l": microns(length), "b": "0"}
+
+
+def capacitor_params(width, length):
+    """Return the kit's PCell parameters of a cmim of the given size in nm."""
+    if width < 1140 or width % 10 or length < 1140 or length % 10:
+        raise ValueError(f"cmim {width / 1000:g} um by {length / 1000:g} um is not allowed: "
+                         f"1.14 um or more each way, in steps of 10 nm")
+    return {"w": microns(width), "l": microns(length)}
+
+
 class ProbeTable:
     """PCell geometry read from a probe table file.
 

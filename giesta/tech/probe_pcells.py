@@ -11,11 +11,18 @@ PROBED_LAYERS = {
     (1, 0): "Activ",
     (5, 0): "GatPoly",
     (6, 0): "Cont",
+    (7, 0): "nSD",
     (8, 0): "Metal1",
     (14, 0): "pSD",
+    (28, 0): "SalBlock",
     (31, 0): "NWell",
     (32, 0): "nBuLay",
+    (36, 0): "MIM",
     (44, 0): "ThickGateOx",
+    (67, 0): "Metal5",
+    (111, 0): "EXTBlock",
+    (126, 0): "TopMetal1",
+    (128, 0): "PolyRes",
 }
 
 
