@@ -95,7 +95,7 @@ def test_out_of_range_case_exits_2_and_writes_nothing(tmp_path):
 @pytest.mark.parametrize("text, named, allowed", [
     (RING_WITHOUT_HEIGHT, 'key "inner_height" is missing', "a number in um"),
     (RING_WITH_STRING_WIDTH, 'key "inner_width" must be', "a number in um"),
-    (WIDGET, 'unknown primitive "widget"', "[[guard_ring]], [[dummy_row]], [[mirror]] and [[pair]]"),
+    (WIDGET, 'unknown primitive "widget"', "[[guard_ring]], [[dummy_row]], [[mirror]], [[pair]], [[pass_array]], [[ladder]] and [[cap_array]]"),
 ], ids=["missing_key", "wrong_type", "unknown_primitive"])
 def test_bad_case_file_exits_2_naming_file_key_and_allowed(tmp_path, text, named, allowed):
     path = tmp_path / "bad.toml"
