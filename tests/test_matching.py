@@ -252,6 +252,19 @@ def test_two_placed_instances_pass(tmp_path):
     assert "matching: two_mirrors: 2 instance(s), 0 missed" in output
 
 
+def test_kit_passives_beside_a_mirror_pass(tmp_path):
+    layout = parent_layout(read_layout("mirror_n4"), "mirror_n4", "two_mirrors", [db.Trans()])
+    netlist = parent_netlist("mirror_n4", "two_mirrors", ["XA"]).replace(
+        "XA IN OUT1 S B mirror_n4\n",
+        "XA IN OUT1 S B mirror_n4\nXR1 OUT1 S B rppd w=1u l=10u b=0\nXR2 OUT1 S B rhigh w=1u l=10u b=0\n"
+        "XC1 IN S cap_cmim w=10u l=10u\n")
+    print("two_mirrors: one mirror_n4 beside an rppd, an rhigh and a cap_cmim")
+
+    code, output = run("two_mirrors", write_build(tmp_path, "two_mirrors", layout, netlist))
+    assert code == 0
+    assert "matching: two_mirrors: 1 instance(s), 0 missed" in output
+
+
 def test_expected_instance_missing_fails(tmp_path):
     layout = parent_layout(read_layout("mirror_n4"), "mirror_n4", "two_mirrors", [db.Trans()])
     netlist = parent_netlist("mirror_n4", "two_mirrors", ["XA", "XB"])

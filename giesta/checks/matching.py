@@ -14,6 +14,7 @@ from giesta.tech.layers import LAYERS
 # guard ring or dummy. Run as python -m giesta.checks.matching CELL.
 
 DEVICE_TYPES = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
+PASSIVE_DEVICES = ("rppd", "rhigh", "cap_cmim")
 RING_TYPES = {"nmos": "P", "pmos": "N"}
 CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 ENDS = {"x": ("left", "right"), "y": ("bottom", "top")}
@@ -106,9 +107,9 @@ def parse_netlist(text, source):
     # Refuse a call of a name that is neither a subcircuit nor a kit device
     for subcircuit in subcircuits.values():
         for instance, target, number in subcircuit.calls:
-            if target not in subcircuits and target not in DEVICE_TYPES:
+            if target not in subcircuits and target not in DEVICE_TYPES and target not in PASSIVE_DEVICES:
                 raise InputError(f"{source}:{number}: {instance} calls {target}, which is neither a .subckt of "
-                                 f"the netlist nor one of {', '.join(DEVICE_TYPES)}")
+                                 f"the netlist nor one of {', '.join((*DEVICE_TYPES, *PASSIVE_DEVICES))}")
     return subcircuits
 
 
@@ -144,7 +145,7 @@ def device_type(subcircuits, name):
         for instance, target, number in subcircuits[current].calls:
             if target in DEVICE_TYPES:
                 models.add(target)
-            else:
+            elif target not in PASSIVE_DEVICES:
                 pending.append(target)
     if len(models) == 1:
         return DEVICE_TYPES[models.pop()], None
