@@ -23,9 +23,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # /tmp, such as signoff's fault copies, break each other's PCells.
 SCRATCH := $(CURDIR)/build/tmp
 
-.PHONY: all views gds spice probe test unit check-layout signoff signoff-full tools clean
+.PHONY: all views gds spice lef probe test unit check-layout signoff signoff-full tools clean
 
-all: gds spice
+all: gds spice lef
 
 # Stop on a missing tool, naming it
 tools:
@@ -56,6 +56,13 @@ build/gds/assembled: build/cells.list
 	@while read -r cell; do \
 	  TMPDIR=$(SCRATCH) klayout -zz -r giesta/export/assemble.py -rd input=build/lg2/$$cell.json -rd output=build/gds/$$cell.gds; \
 	done < build/cells.list
+	@touch $@
+
+# Write each cell's LEF abstract from its GDS and netlist
+lef: build/lef/written
+
+build/lef/written: build/gds/assembled
+	$(PYTHON) -m giesta.export.lef $$(cat build/cells.list)
 	@touch $@
 
 # Check the dummies and guard rings of each cell that holds a mirror or pair.
