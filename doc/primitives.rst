@@ -231,6 +231,68 @@ Views
    * - build/check-layout.list
      - the cells that ``make check-layout`` checks
 
+LEF views
+---------
+
+``make`` writes a LEF abstract of each cell to ``build/lef/CELL.lef`` after
+it has assembled the GDS. You write the abstracts of some cells alone with
+
+    .venv/bin/python -m giesta.export.lef CELL [CELL ...]
+
+The writer reads ``build/gds/CELL.gds`` with KLayout and takes the ports
+from the cell's ``.subckt`` line in ``build/spice/CELL.spice``. It takes the
+routing layers (Metal1 to Metal5, TopMetal1 and TopMetal2) from the kit's
+technology LEF, and their GDS layer numbers from the kit's stream layer map.
+
+The abstract is one macro of class BLOCK whose FOREIGN cell is the GDS cell.
+SIZE is the bounding box of the whole cell on all layers. ORIGIN moves the
+box's lower left corner to 0 0, so the coordinates of pins and obstructions
+stay those of the GDS.
+
+.. list-table:: Contents of the abstract
+   :header-rows: 1
+
+   * - Statement
+     - Holds
+   * - PIN
+     - one for each port, in the netlist's order, DIRECTION INOUT and USE
+       SIGNAL, with the top cell's pin shapes that carry the port's label
+   * - OBS
+     - all other metal of the flattened cell on each routing layer, merged
+       and cut into rectangles
+
+All metal therefore lies under a PIN or an OBS, and no OBS shape overlaps a
+pin shape. A slanted edge gives a POLYGON instead of rectangles. Cut layers
+get no OBS. The bulk port B is USE SIGNAL too, because the LEF reference
+keeps POWER and GROUND for pins on the chip's supply network, and a
+primitive's bulk joins whatever net the block gives it, such as VIN or S for
+the n-well of pair_p.
+
+The writer refuses a cell whose GDS and netlist do not agree. It then writes
+no LEF for any cell, deletes the old abstract of each failed cell, and exits
+with 1, or with 2 when it cannot read a file. Each message names the cell.
+
+.. list-table:: Refusals of the LEF writer
+   :header-rows: 1
+
+   * - Message
+     - Meaning
+   * - port P has no pin shape with its label in the GDS
+     - a port of the netlist has no labelled pin shape in the top cell
+   * - label L on LAYER at (x, y) has no pin shape under it
+     - a label of the top cell stands on no pin shape of its layer
+   * - pin label L on LAYER at (x, y) is no port of the netlist
+     - a labelled pin shape names a net that the ``.subckt`` line lacks
+   * - pin shape on LAYER at (x, y) has no label, or holds the labels of A and B
+     - a pin shape belongs to no port or to two ports
+   * - pin shape of P on LAYER at (x, y) is not covered by LAYER drawing
+     - a pin shape lies off the metal that it marks
+   * - cannot read the GDS, cannot read the netlist
+     - a file is missing or garbled (exit 2)
+
+signoff's lef check judges each abstract against its layout, with its size,
+its pins on their own nets and all metal covered.
+
 Layout check
 ------------
 
