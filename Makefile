@@ -23,9 +23,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # /tmp, such as signoff's fault copies, break each other's PCells.
 SCRATCH := $(CURDIR)/build/tmp
 
-.PHONY: all views gds spice probe test unit check-layout signoff signoff-full tools clean
+.PHONY: all views gds spice sym probe test unit check-layout signoff signoff-full tools clean
 
-all: gds spice
+all: gds spice sym
 
 # Stop on a missing tool, naming it
 tools:
@@ -46,6 +46,7 @@ build/cells.list: .venv/installed $(CASES) $(SOURCES) | tools
 
 views: build/cells.list
 spice: build/cells.list
+sym: build/cells.list
 probe: build/cells.list
 
 # Assemble each cell's GDS in KLayout, once for each new cell list

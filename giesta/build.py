@@ -4,7 +4,7 @@ import pathlib
 import sys
 
 from giesta import cases
-from giesta.export import lg2json, netlist
+from giesta.export import lg2json, netlist, symbol
 from giesta.export.netlist import MATCHED_KINDS
 from giesta.primitives import dummy_row, guard_ring, mirror, pair
 from giesta.tech.probe import ProbeTable
@@ -89,11 +89,12 @@ def main(arguments=None):
         print(f"build: generated {case.kind} {case.name}")
 
     # Write the views
-    for folder in ("lg2", "spice", "report", "bench"):
+    for folder in ("lg2", "spice", "sym", "report", "bench"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     for primitive in primitives:
         lg2json.write(primitive, out / "lg2" / f"{primitive.name}.json")
         netlist.write(primitive, out / "spice" / f"{primitive.name}.spice")
+        symbol.write(primitive, out / "sym" / f"{primitive.name}.sym")
     (out / "report" / "fallback.rst").write_text(fallback_report(primitives))
     (out / "bench" / "params.sp").write_text(bench_parameters(found))
     (out / "cells.list").write_text("".join(f"{primitive.name}\n" for primitive in primitives))
