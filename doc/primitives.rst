@@ -224,12 +224,71 @@ Views
      - giesta/export/assemble.py in KLayout, one top cell with its subcells
    * - build/spice/CELL.spice
      - giesta/export/netlist.py, with no m= on any device
+   * - build/sym/CELL.sym
+     - giesta/export/symbol.py, the xschem symbol of the cell
    * - build/report/fallback.rst
      - the list of shapes drawn outside laygo2, or a sentence saying there is none
    * - build/bench/params.sp
      - the testbench parameters taken from the case files
    * - build/check-layout.list
      - the cells that ``make check-layout`` checks
+
+Symbols
+-------
+
+Each cell has an xschem symbol, ``build/sym/CELL.sym``, which ``make`` (or
+``make sym``) writes from the cell's port list. The symbol is a box with the
+cell name inside at the top and the instance name above it. Each port is a
+pin on a short stub, with the port's name inside the box beside it. The
+pins are 20 units apart on xschem's 10 unit grid, and a side with many
+ports, such as the taps of a ladder, makes the box taller.
+
+.. list-table:: Sides of the symbol's pins
+   :header-rows: 1
+
+   * - Side
+     - Ports
+   * - left, from the top in port order
+     - IN, INP, INN, G, S and RAIL
+   * - right, from the top in port order
+     - every other port, such as OUT1 .. OUTk, OUTP, OUTN, D and T0 .. TN
+   * - top
+     - TOP
+   * - bottom
+     - B and BOT
+
+You use the symbols by adding ``build/sym`` to xschem's library path, for
+example with this line in your xschemrc::
+
+    append XSCHEM_LIBRARY_PATH :/path/to/giesta/build/sym
+
+You then place a cell as ``mirror_n4.sym`` and wire its pins. When you
+netlist the schematic, the instance line lists its nets in the subcircuit's
+port order, whatever side each pin is drawn on. The symbol does not draw
+the subcircuit itself. Instead it writes
+``.include /path/to/giesta/build/spice/CELL.spice`` into the netlist, once
+for each cell that you place, so your testbench needs only the kit's model
+libraries besides. The include is found from the symbol's own folder, so
+``build/sym`` must be on the library path itself, and ``build/spice`` must
+stay beside it.
+
+Two mechanisms keep the pin order. Each pin carries ``sim_pinnumber``, its
+place in the port list, and xschem sorts the pins by it. xschem also reads
+the ``.subckt`` line of the included netlist and takes the order from there
+when the pin names match. When the netlist is missing, xschem prints
+``has_included_subcircuit: error opening file`` and keeps the sim_pinnumber
+order, and the netlist that it writes still includes the missing file, so
+ngspice stops on it.
+
+``tests/test_symbol.py`` places the symbols of the six default cells from
+``build/sym`` and two symbols of its own, netlists them in one run of
+``xschem -n -s -q -x -r`` under an empty HOME and its own rc file, and
+checks each instance line against the port order of the cell's
+``.subckt`` line. Its own symbols are a port list that is drawn out of port
+order (OUT1, B, IN, TOP, S, D) and a ladder of 41 taps and B. They have no
+netlist, so they test the sim_pinnumber order alone. The test fails when
+xschem is missing, exits with an error, reports a fault, writes a
+subcircuit body of its own or leaves out an instance line.
 
 Layout check
 ------------

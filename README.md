@@ -103,6 +103,7 @@ allowed range, and nothing is written to build/.
 | laygo2 export | build/lg2/CELL.json | the instances, wires, vias and pins of the laygo2 design |
 | layout | build/gds/CELL.gds | one top cell, with the kit's PCells and the cell's dummy rows and ring as named subcells |
 | netlist | build/spice/CELL.spice | the SPICE subcircuit |
+| symbol | build/sym/CELL.sym | the xschem symbol, which includes build/spice/CELL.spice |
 | fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
 | testbench parameters | build/bench/params.sp | each mirror's input current and ratios and each pair's current and common mode, from the case file |
 | layout check list | build/check-layout.list | the cells that `make check-layout` checks |
