@@ -104,6 +104,7 @@ allowed range, and nothing is written to build/.
 | layout | build/gds/CELL.gds | one top cell, with the kit's PCells and the cell's dummy rows and ring as named subcells |
 | netlist | build/spice/CELL.spice | the SPICE subcircuit |
 | LEF abstract | build/lef/CELL.lef | the cell's size, a pin for each port and an obstruction over all other metal |
+| symbol | build/sym/CELL.sym | the xschem symbol, which includes build/spice/CELL.spice |
 | fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
 | testbench parameters | build/bench/params.sp | each mirror's input current and ratios and each pair's current and common mode, from the case file |
 | layout check list | build/check-layout.list | the cells that `make check-layout` checks |
