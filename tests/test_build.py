@@ -11,7 +11,7 @@ from giesta import cases
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
-VIEW_FOLDERS = ("lg2", "spice", "report", "bench")
+VIEW_FOLDERS = ("lg2", "spice", "sym", "report", "bench")
 
 # Case files, one table each
 GOOD_ROW = """
