@@ -60,3 +60,19 @@ dummies = 1                    # count, dummy fingers at each row end
 guard_ring = "ptap"            # ptap, ntap or none
 id_ua = 4.0                    # uA, the testbench's drain current of each side
 vcm_v = 1.2                    # V, the testbench's input common-mode voltage
+
+[[cap_array]]
+name = "cap_100p"              # cell name
+w = 32.2                       # um, width of one unit's MIM
+l = 32.2                       # um, length of one unit's MIM
+columns = 8                    # count, units in each row
+rows = 8                       # count, rows of units
+dummy_ring = false             # true for a ring of dummy units around the grid
+
+[[cap_array]]
+name = "cap_ring3"             # cell name
+w = 20.0                       # um, width of one unit's MIM
+l = 20.0                       # um, length of one unit's MIM
+columns = 3                    # count, units in each row
+rows = 3                       # count, rows of units
+dummy_ring = true              # true for a ring of dummy units around the grid
