@@ -10,7 +10,7 @@ MODEL = "cap_cmim"
 SIZE_RANGE = (2.0, 75.0)
 COUNT_RANGE = (1, 16)
 
-# Keep the units few enough for Magic, which takes minutes for 256 MIM units
+# Limit the units to 256, for which signoff's guide allows Magic 2 to 3 minutes
 UNIT_LIMIT = 256
 
 # Rules from the kit's DRC deck, in nm
