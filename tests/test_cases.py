@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from giesta.cases import CaseError, DummyRow, GuardRing, Mirror, Pair, load
+from giesta.cases import CapArray, CaseError, DummyRow, GuardRing, Mirror, Pair, load
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -77,14 +77,18 @@ def test_defaults_load():
         ("mirror", "mirror_p8"),
         ("pair", "pair_p"),
         ("pair", "pair_n"),
+        ("cap_array", "cap_100p"),
+        ("cap_array", "cap_ring3"),
     ]
-    ring, row, nmos, pmos, pair_p, pair_n = cases
+    ring, row, nmos, pmos, pair_p, pair_n, cap_100p, cap_ring3 = cases
     assert ring == GuardRing("guard_ring_p", "ptap", 8.0, 4.0)
     assert row == DummyRow("dummy_row_n", "nmos", 2.0, 1.0, 4)
     assert nmos == Mirror("mirror_n4", "nmos", 2.0, 1.0, 2, 1, [4], 1, "ptap", 10.0)
     assert (pmos.device, pmos.ratio, pmos.guard_ring, pmos.iin_ua) == ("pmos", [8], "ntap", 5.0)
     assert pair_p == Pair("pair_p", "pmos", 4.0, 2.0, 2, 1, 1, "ntap", 4.0, 0.6)
     assert (pair_n.device, pair_n.guard_ring, pair_n.vcm_v) == ("nmos", "ptap", 1.2)
+    assert cap_100p == CapArray("cap_100p", 32.2, 32.2, 8, 8, False)
+    assert cap_ring3 == CapArray("cap_ring3", 20.0, 20.0, 3, 3, True)
 
 
 def test_pair_without_common_mode_is_refused(tmp_path):
@@ -218,7 +222,7 @@ def test_command_lists_cases():
 
     assert result.returncode == 0
     assert [line.split()[2] for line in result.stdout.splitlines()] == [
-        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n"]
+        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n", "cap_100p", "cap_ring3"]
     assert result.stderr == ""
 
 
