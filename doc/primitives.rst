@@ -176,6 +176,85 @@ starts at 0.45 um for PMOS too, although the kit allows 0.4 um, because
 half a column pitch in the middle must hold a gate stub, a gate strap's via
 pad and the Metal1 space between them.
 
+Capacitor array
+---------------
+
+The capacitor array is a grid of ``columns`` x ``rows`` equal MIM units,
+each one a kit cmim PCell with a MIM of ``w`` x ``l``. Its value is N
+times that of one unit, with N = columns x rows. The units keep the MIM
+space of 0.6 um (MIM.b). One TopMetal1 sheet covers every unit's top plate
+and joins them as TOP. One Metal5 sheet lies under every unit's bottom plate
+and joins them as BOT, and a Metal5 strap 2 um tall below the array carries
+the BOT port.
+
+With ``dummy_ring = true``, one ring of dummy units of the same size
+surrounds the grid at the same pitch, so that the outer units see the same
+neighbours as the inner ones. A TopMetal1 ring joins the dummies' top plates
+and runs out past them to a row of TopVia1 cuts on the Metal5 sheet, so both
+plates of each dummy sit on BOT. The cuts keep 0.6 um from every MIM. The
+ring's TopMetal1 must keep the TopMetal1 space of 1.64 um (TM1.b) from the
+TOP sheet. With a ring, every gap between units therefore widens to 1.64 um
+plus twice the distance by which the PCell's TopMetal1 plate reaches past its
+MIM. That distance is 0 for units of 20 um and 32.2 um and 40 nm for units
+of 10 um.
+
+.. list-table:: Capacitor array ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - TOP
+     - TopMetal1 sheet over the units
+     - top plate of every unit, the PLUS terminal of the kit's cap_cmim
+   * - BOT
+     - Metal5 strap below the array
+     - bottom plate of every unit, and both plates of every dummy
+
+The TOP port is the whole TopMetal1 sheet. With a ring, the ring's
+TopMetal1 on BOT encloses it, so you reach TOP from TopMetal2 through
+TopVia2. Without a ring you may also join the sheet on TopMetal1 at its
+edge, keeping 0.6 um from every MIM (MIM.e).
+
+The kit's subcircuit is ``cap_cmim PLUS MINUS``, and PLUS is the top plate.
+The kit's model file says so, and the kit's Magic extraction rule writes the
+MIM's own net, the top plate, first. signoff's lvs wants a MIM's top plate
+first, and it matches both default cells with TOP first. The subcircuit
+repeats one ``cap_cmim`` line for each unit and each dummy, with no m=.
+
+.. list-table:: Capacitor array parameters
+   :header-rows: 1
+
+   * - Key
+     - Allowed
+     - Meaning
+   * - w
+     - 2 to 75 um, in steps of 10 nm
+     - width of one unit's MIM
+   * - l
+     - 2 to 75 um, in steps of 10 nm
+     - length of one unit's MIM
+   * - columns
+     - 1 to 16
+     - units in each row
+   * - rows
+     - 1 to 16
+     - rows of units
+   * - dummy_ring
+     - true or false
+     - a ring of dummy units around the grid
+
+The array holds at most 256 units, counting the ring's, which signoff's
+guide gives as the count for which Magic needs 2 to 3 minutes. A unit of
+2 um keeps a single column's TopMetal1 sheet at the 1.64 um width of TM1.a,
+and 75 um each way keeps one MIM within the 5625 um2 of MIM.g.
+
+The default cases are cap_100p, 8 x 8 units of 32.2 um without a ring, and
+cap_ring3, 3 x 3 units of 20 um with a ring, so that drc and lvs cover the
+ring. At typical capacitance the kit gives a 32.2 um unit 1560.41 fF, so
+cap_100p holds 99.87 pF in its units. It measures 263.0 um by 265.0 um, and
+its MIM covers 95 % of that area.
+
 Guard ring
 ----------
 
@@ -395,3 +474,76 @@ only that the layout's wiring adds less than about 1 uV.
    * - run time of the layout check on pair_p, the largest cell
      - 0.015 s
      - ``make check-layout`` in the same run
+
+Capacitor array testbench
+-------------------------
+
+``benches/caparray.sp`` measures both default arrays in one deck at
+100 kHz. It drives each array's TOP with 1 V of AC and holds its BOT at 0 V
+through a source whose current it reads, so capacitance from either plate
+to the substrate draws no current through that source. It takes each
+capacitance from the imaginary part of that current over 2 pi f. The deck
+measures one kit ``cap_cmim`` of the same w and l in the same way, and
+prints ``c_err_pct``, which is abs(C(TOP, BOT) / (N x C(unit)) - 1) x 100,
+once for each array. It also prints the signed ``CELL_c_dev_pct``, the
+array's capacitance ``CELL_c_pf`` in pF and the unit's ``CELL_unit_ff`` in
+fF. The deck takes each array's N, w and l from ``build/bench/params.sp``,
+which ``make`` writes from the case file.
+
+``tests/test_cap_bench.py`` checks the deck's scale against the kit's own
+figures. The kit's typical MIM capacitance is 1.5 fF/um2 of area and
+0.04 fF/um of perimeter, so a unit of 32.2 um holds 1555.26 fF + 5.15 fF =
+1560.41 fF and one of 20 um 603.20 fF. The deck reads 1560.41 fF and
+603.20 fF at tt and 27 C, and the test allows 1 %. The test then runs the
+deck on the schematic netlists with one unit removed from a copy of one
+array's netlist, and with one unit repeated. It reads -1/N and +1/N within
+0.001 percentage points, which is -1.5625 % and +1.5625 % for cap_100p and
+-11.11 % and +11.11 % for cap_ring3, and 0 for the other array.
+
+The error comes from the wiring between the units. The TOP sheet covers the
+0.6 um gaps between the units of cap_100p, 2180 um2 in all, over the
+Metal5 sheet. At the 42.7 aF/um2 that the kit's Magic rules give TopMetal1
+over Metal5, that is 93 fF. The sheet's edge adds at most 69 fF more at
+65.9 aF/um over its 1047 um. The extracted 121 fF between TOP and BOT lies
+between the two sums and gives the 0.12 % below. The gap and edge
+capacitance of a unit shrinks more slowly than its MIM, so small units read
+more. In signoff
+runs of a scratch configuration on 2026-12-25, made while the generator was
+written and not kept, cap_ring3 read 1.90 % with units of 10 um, 1.25 %
+with 15 um and 0.89 % with 20 um.
+
+.. list-table:: Capacitor array figures on the extracted layouts (signoff run signoff/primitives.toml, commit 2795741, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - error against the units, worst of both arrays (limit 2 %)
+     - 0.886 %
+     - cap_ring3, tt_rtyp_ctyp, sf_rtyp_ctyp and fs_rtyp_ctyp, -40 C
+   * - error against the units, cap_100p worst
+     - 0.122 %
+     - the same corners, -40 C
+   * - capacitance of cap_100p and cap_ring3
+     - 99.99 pF and 5.477 pF
+     - tt_rtyp_ctyp, 27 C
+   * - area of cap_100p and cap_ring3
+     - 69,695 and 12,196 um2
+     - signoff's lvs figure
+   * - wiring capacitance of cap_100p and cap_ring3
+     - 683.9 fF and 163.3 fF
+     - signoff's pex figure, to every net including the substrate
+   * - run time of lvs and pex on all eight cells
+     - 1.1 s and 1.8 s
+     - the same run, which took 44 s in all
+
+The row cap_value is judged at typical capacitance only, because the kit's
+capacitance corners move every unit alike. Both arrays extract with rc
+parasitics. A 14 x 14 array with its ring, which holds 256 units, passed drc
+and lvs in a scratch run and took about a second in each of lvs and pex.
+
+A missing unit in cap_100p changes its value by 1/64, which is 1.56 % and
+inside the 2 % limit, so the row cap_value alone does not catch it. lvs
+does. With one unit removed from a copy of the schematic, a scratch lvs run
+on 2026-12-25 failed on the merged MIM area, 65,321 um2 in the schematic
+against 66,358 um2 in the layout.

@@ -79,6 +79,11 @@ each key gives its unit.
 | mirror | iin_ua | number | uA | input current of the testbench |
 | pair | id_ua | number | uA | drain current of each side in the testbench |
 | pair | vcm_v | number | V | input common-mode voltage of the testbench |
+| cap_array | w | number | um | width of one unit's MIM |
+| cap_array | l | number | um | length of one unit's MIM |
+| cap_array | columns | integer | | units in each row |
+| cap_array | rows | integer | | rows of units |
+| cap_array | dummy_ring | true or false | | a ring of dummy units of the same size around the grid, both plates on BOT |
 
 The mirror's ports are IN and OUT1 to OUTk, one for each entry of ratio, with
 S and B. The pair's ports are INP, INN, OUTP, OUTN, S and B, and OUTP is the
