@@ -6,7 +6,7 @@ import sys
 from giesta import cases
 from giesta.export import lg2json, netlist
 from giesta.export.netlist import MATCHED_KINDS
-from giesta.primitives import dummy_row, guard_ring, mirror, pair
+from giesta.primitives import dummy_row, guard_ring, mirror, pair, pass_array
 from giesta.tech.probe import ProbeTable
 from giesta.tech.templates import load
 
@@ -23,6 +23,9 @@ def generate(case, templates, table):
     if case.kind == "pair":
         return pair.build(case.name, case.device, case.w, case.l, case.fingers, case.multiplier, case.dummies,
                           case.guard_ring, templates, table)
+    if case.kind == "pass_array":
+        return pass_array.build(case.name, case.w, case.l, case.fingers, case.columns, case.rows, case.guard_ring,
+                                templates, table)
     raise ValueError(f"no generator for primitive {case.kind}")
 
 
@@ -38,6 +41,11 @@ def bench_parameters(found):
         if case.kind == "pair":
             lines.append(f".param {case.name}_id = {case.id_ua:g}u")
             lines.append(f".param {case.name}_vcm = {case.vcm_v:g}")
+        if case.kind == "pass_array":
+            fingers = case.fingers * case.columns * case.rows
+            lines.append(f".param {case.name}_w = {round(case.w * 1000) * fingers / 1000:g}u")
+            lines.append(f".param {case.name}_l = {case.l:g}u")
+            lines.append(f".param {case.name}_ng = {fingers}")
     return "\n".join(lines) + "\n"
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from giesta.cases import CaseError, DummyRow, GuardRing, Mirror, Pair, load
+from giesta.cases import CaseError, DummyRow, GuardRing, Mirror, Pair, PassArray, load
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -77,14 +77,16 @@ def test_defaults_load():
         ("mirror", "mirror_p8"),
         ("pair", "pair_p"),
         ("pair", "pair_n"),
+        ("pass_array", "pass_ldo"),
     ]
-    ring, row, nmos, pmos, pair_p, pair_n = cases
+    ring, row, nmos, pmos, pair_p, pair_n, pass_ldo = cases
     assert ring == GuardRing("guard_ring_p", "ptap", 8.0, 4.0)
     assert row == DummyRow("dummy_row_n", "nmos", 2.0, 1.0, 4)
     assert nmos == Mirror("mirror_n4", "nmos", 2.0, 1.0, 2, 1, [4], 1, "ptap", 10.0)
     assert (pmos.device, pmos.ratio, pmos.guard_ring, pmos.iin_ua) == ("pmos", [8], "ntap", 5.0)
     assert pair_p == Pair("pair_p", "pmos", 4.0, 2.0, 2, 1, 1, "ntap", 4.0, 0.6)
     assert (pair_n.device, pair_n.guard_ring, pair_n.vcm_v) == ("nmos", "ptap", 1.2)
+    assert pass_ldo == PassArray("pass_ldo", 10.6, 0.45, 10, 4, 2, "ntap")
 
 
 def test_pair_without_common_mode_is_refused(tmp_path):
@@ -218,7 +220,7 @@ def test_command_lists_cases():
 
     assert result.returncode == 0
     assert [line.split()[2] for line in result.stdout.splitlines()] == [
-        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n"]
+        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n", "pass_ldo"]
     assert result.stderr == ""
 
 

@@ -60,3 +60,12 @@ dummies = 1                    # count, dummy fingers at each row end
 guard_ring = "ptap"            # ptap, ntap or none
 id_ua = 4.0                    # uA, the testbench's drain current of each side
 vcm_v = 1.2                    # V, the testbench's input common-mode voltage
+
+[[pass_array]]
+name = "pass_ldo"              # cell name
+w = 10.6                       # um, finger width
+l = 0.45                       # um, gate length
+fingers = 10                   # count, of one segment
+columns = 4                    # count, segments along x
+rows = 2                       # count, segments along y
+guard_ring = "ntap"            # ntap or none
