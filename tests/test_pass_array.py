@@ -30,10 +30,10 @@ CUT_CURRENT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4}
 # The straps are sized for the regulator's full load
 LOAD_MA = 10.0
 
-# strap_ohm of pass_ldo, extracted, tt_rtyp_ctyp at 27 C: signoff run of a
-# configuration that listed pass_ldo and the passarray bench alone, on the
-# tree that became the commit adding this test, 2026-12-25
-SIMULATED_STRAP_OHM = 0.181
+# strap_ohm of pass_ldo, extracted, tt_rtyp_ctyp at 27 C: signoff run on
+# 2026-12-25 of a configuration that included the primitives' limits and
+# listed only pass_ldo and the passarray bench, at commit 52e9871
+SIMULATED_STRAP_OHM = 0.182
 
 
 class ChecksPassed(Exception):
@@ -307,7 +307,9 @@ def hand_figures(extracted):
         cuts = {name: shapes_of(extracted, net, layer).merged().count()
                 for name, layer in (("Cont", layers["cont"]), ("Via1", layers["vias"][0]),
                                     ("Via2", layers["vias"][1]), ("Via3", layers["vias"][2]))}
+        stripes = [polygon.bbox() for polygon in shapes_of(extracted, net, layers["metals"][1]).merged().each()]
         straps = [polygon.bbox() for polygon in shapes_of(extracted, net, layers["metals"][2]).merged().each()]
+        stripe_width = min(stripe.height() for stripe in stripes)
         strap_width = min(strap.width() for strap in straps)
         plate = plates[net]
 
@@ -321,12 +323,13 @@ def hand_figures(extracted):
         levels["Metal4"] = plate_ohm
         figures[net] = {
             "ohm": levels,
+            "stripe_ma_per_um": LOAD_MA / len(stripes) / (stripe_width / 1000),
             "strap_ma_per_um": LOAD_MA / len(straps) / (strap_width / 1000),
             "plate_ma_per_um": LOAD_MA / (plate.height() / 1000),
             "cut_ma": {name: LOAD_MA / count for name, count in cuts.items()},
         }
-        print(f"pass_ldo {net}: {len(straps)} straps {strap_width} nm wide, plate {plate.width()} x "
-              f"{plate.height()} nm, cuts {cuts}")
+        print(f"pass_ldo {net}: {len(stripes)} stripes {stripe_width} nm wide, {len(straps)} straps {strap_width} nm "
+              f"wide, plate {plate.width()} x {plate.height()} nm, cuts {cuts}")
         print(f"pass_ldo {net}: " + ", ".join(f"{name} {value:.4f} ohm" for name, value in levels.items()))
     return figures
 
@@ -342,8 +345,10 @@ def test_straps_below_one_ohm_by_hand(hand_figures):
 def test_straps_carry_ten_milliamps(hand_figures, extracted):
     column_ma = 2 * LOAD_MA / 80
     for net, figures in hand_figures.items():
-        print(f"pass_ldo {net}: strap {figures['strap_ma_per_um']:.2f} mA/um, plate "
-              f"{figures['plate_ma_per_um']:.2f} mA/um, cuts {figures['cut_ma']}")
+        print(f"pass_ldo {net}: stripe {figures['stripe_ma_per_um']:.2f} mA/um, strap "
+              f"{figures['strap_ma_per_um']:.2f} mA/um, plate {figures['plate_ma_per_um']:.2f} mA/um, "
+              f"cuts {figures['cut_ma']}")
+        assert figures["stripe_ma_per_um"] < DENSITY["Metal2"]
         assert figures["strap_ma_per_um"] < DENSITY["Metal3"]
         assert figures["plate_ma_per_um"] < DENSITY["Metal4"]
         for name, current in figures["cut_ma"].items():
