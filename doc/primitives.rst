@@ -176,6 +176,254 @@ starts at 0.45 um for PMOS too, although the kit allows 0.4 um, because
 half a column pitch in the middle must hold a gate stub, a gate strap's via
 pad and the Metal1 space between them.
 
+Pass array
+----------
+
+The pass array is the regulator's pass device, one large sg13_hv_pmos built
+from equal segments. Each segment is a pmosHV PCell of ``fingers`` fingers of
+width ``w``. A row holds ``columns`` segments side by side, and each segment
+shares its outer source columns with its neighbours. The ``rows`` rows are
+stacked with 1.12 um between the active areas. The subcircuit repeats one kit
+device line for each segment, so it carries no m=.
+
+The gates of each row join on a poly bar below the row, with a contact on
+each gate and Metal1 over the contacts. A Metal1 spine left of the rows joins
+the gate bars of all rows and carries port G.
+
+Each source and drain column is widened to 0.29 um of Metal1 over the active
+area. Metal2 stripes run along each row over its active area, S and D in
+turn from the bottom, and each stripe takes one Via1 column on every source
+or drain column of its own net. Metal3 straps run over the whole array, S and
+D in turn from the left, and each takes a Via2 array on every stripe of its
+net. Two Metal4 plates cover the array, D over the lower half and S over the
+upper half, and each takes a Via3 array on every strap of its net. The plates
+carry ports S and D. Nothing of the array lies on Metal5 or above, so a block
+may lay its MIM capacitors over it.
+
+A closed n-tap ring surrounds the array. Without a ring, a single n-tap bar
+below the bottom row ties the well.
+
+.. list-table:: Pass array ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - G
+     - Metal1 spine left of the rows
+     - gate of every segment
+   * - S
+     - Metal4 plate over the upper half
+     - source, VIN in the regulator
+   * - D
+     - Metal4 plate over the lower half
+     - drain, VOUT in the regulator
+   * - B
+     - Metal1 ring
+     - the n-well
+
+.. list-table:: Pass array parameters
+   :header-rows: 1
+
+   * - Key
+     - Allowed
+     - Meaning
+   * - w
+     - 1.2 to 20 um, in steps of 10 nm
+     - finger width
+   * - l
+     - 0.4 to 5 um, in steps of 10 nm
+     - gate length
+   * - fingers
+     - even, 2 to 64
+     - fingers of one segment
+   * - columns
+     - 1 to 16
+     - segments along each row
+   * - rows
+     - 1 to 8
+     - rows of segments
+   * - guard_ring
+     - ntap or none
+     - ring type
+
+The array holds at most 512 fingers. The finger count of a segment is even,
+so that each segment has its source on both sides, where it meets the next
+segment.
+
+Every active point must lie within 20 um of an n-tap (the kit's rule LU.a).
+The generator refuses an array whose farthest active point would lie
+farther, and it counts in full the 0.34 um by which a ring may grow to keep
+its corner contacts apart. With a ring this bounds the shorter side of the
+array's active area to about 37 um, and with a tap bar it bounds the array's
+height to about 18.6 um. A tap bar case 19.99 um from the top of its row
+passed LU.a in the kit's deck, and the same case built 20.05 um away, with
+the check raised in a scratch script, failed it. Both ran with ``signoff
+run`` on scratch configurations on 2026-12-25, on the tree that became
+commit 52e9871. The generator also refuses a Metal4 plate larger than 35 um by
+35 um, where the kit's rule Slt.i asks for slits.
+
+Sizing the regulator's pass device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The default case pass_ldo is the regulator's pass device. It has 80 fingers
+of 10.6 um at 0.45 um length, in 4 columns and 2 rows, which is 848 um of
+total width, with an n-tap ring. Its area is 1053.5 um2 (signoff's lvs
+figure).
+
+You size the pass device at ss and 125 C with S and B at 1.55 V, G at the
+driver's lowest level of 0.1 V and D at 1.176 V, which is 2 % below the
+1.2 V output where the dropout row reads, with the extracted straps in
+series. The cell must carry at least 10 mA there. The table gives the drain
+current of one kit sg13_hv_pmos with fingers of 10.6 um at 0.45 um length,
+with half of pass_ldo's extracted 0.18 ohm in series with its source and half
+with its drain. It comes from a scratch ngspice deck run with mos_ss at
+125 C on 2026-12-25, which is not kept.
+
+.. list-table:: Drain current at the sizing point, ss, 125 C, straps in series (mA)
+   :header-rows: 1
+
+   * - Total width
+     - G at 0.05 V
+     - G at 0.1 V
+     - G at 0.2 V
+   * - 600 um
+     - 9.81
+     - 9.10
+     - 7.65
+   * - 650 um
+     - 10.62
+     - 9.85
+     - 8.28
+   * - 700 um
+     - 11.44
+     - 10.61
+     - 8.92
+   * - 750 um
+     - 12.25
+     - 11.36
+     - 9.56
+   * - 800 um
+     - 13.06
+     - 12.11
+     - 10.19
+   * - 848 um
+     - 13.84
+     - 12.84
+     - 10.80
+   * - 900 um
+     - 14.69
+     - 13.62
+     - 11.46
+
+The cell needs about 660 um for 10 mA at a 0.1 V gate, and about 785 um if
+the driver's lowest level rises to 0.2 V. pass_ldo's 848 um leave 28 % of
+margin at 0.1 V and still carry 10.8 mA at 0.2 V. The extracted cell itself
+carries 12.84 mA at the sizing point (see the pass array testbench), as the
+deck's lumped straps give.
+
+Straps
+~~~~~~
+
+The straps are sized for the regulator's full load of 10 mA. The kit's
+figures come from the SG13G2 Process Specification, Rev. 1.2, sections 2.13
+(sheet resistance), 2.14 (contact and via resistance) and 2.15 (maximum
+current density, for 11 years at 105 C). The table gives pass_ldo's drain
+side, whose counts are the smaller where the two sides differ.
+
+.. list-table:: pass_ldo's straps at 10 mA
+   :header-rows: 1
+
+   * - Conductor
+     - Size or count
+     - Current at 10 mA
+     - Kit's limit
+   * - Metal1 column
+     - 0.29 um wide
+     - 0.25 mA, from the two fingers beside it
+     - 0.36 mA on a line 0.16 to 0.36 um wide
+   * - contacts
+     - 1240
+     - 8 uA a cut
+     - 0.3 mA a cut
+   * - Via1
+     - 480
+     - 21 uA a cut
+     - 0.4 mA a cut
+   * - Metal2 stripes
+     - 6 of 1.565 um
+     - 1.06 mA/um
+     - 2 mA/um
+   * - Via2
+     - 648
+     - 15 uA a cut
+     - 0.4 mA a cut
+   * - Metal3 straps
+     - 9 of 1.63 um
+     - 0.68 mA/um
+     - 2 mA/um
+   * - Via3
+     - 828
+     - 12 uA a cut
+     - 0.4 mA a cut
+   * - Metal4 plate
+     - 33.9 by 10.86 um
+     - 0.92 mA/um
+     - 2 mA/um
+
+The column is the narrowest conductor and keeps 30 % of margin. The kit
+gives no current limit above 105 C.
+
+You can estimate the straps' resistance by hand from the drawn geometry and
+the kit's typical figures, 110 mohm a square on Metal1, 88 mohm a square on
+Metal2 to Metal4, 17 ohm a contact and 9 ohm a via. Each cut level adds one
+cut's resistance divided by the net's cuts. A strap carries the far half's
+current from its stripes to the plate, (run / width) / 4 squares, and then
+spreads it under the plate, (height / width) / 12 squares more. The plate
+carries its current from both sides to its port label in the middle,
+(width / 2) / height / 6 squares. The columns and the stripes add less than
+1 mohm each.
+
+.. list-table:: pass_ldo's strap resistance by hand (ohm)
+   :header-rows: 1
+
+   * - Level
+     - S
+     - D
+   * - contacts
+     - 0.0131
+     - 0.0137
+   * - Via1
+     - 0.0179
+     - 0.0187
+   * - Via2
+     - 0.0139
+     - 0.0139
+   * - Via3
+     - 0.0109
+     - 0.0109
+   * - Metal3 straps
+     - 0.0217
+     - 0.0217
+   * - Metal4 plate
+     - 0.0229
+     - 0.0229
+   * - total
+     - 0.101
+     - 0.102
+
+Both sides together give 0.202 ohm, against a strap_ohm of 0.182 ohm on the
+extracted cell at tt and 27 C. ``tests/test_pass_array.py`` repeats this
+count on the GDS that ``make`` builds and fails if the two differ by a factor
+of 2 or more.
+
+Magic extracts every corner and temperature with the typical sheet and cut
+resistance. With the kit's highest figures (22 ohm a contact, 20 ohm a via,
+135 and 103 mohm a square) and the metals' temperature coefficient of 3400
+to 3500 ppm/K at 125 C, the same count gives about 0.37 ohm, which is still
+below 1 ohm. Extraction also takes each port at its label in the middle of
+its plate, so a block that joins a plate along its edge sees slightly less.
+
 Guard ring
 ----------
 
@@ -395,3 +643,69 @@ only that the layout's wiring adds less than about 1 uV.
    * - run time of the layout check on pair_p, the largest cell
      - 0.015 s
      - ``make check-layout`` in the same run
+
+Pass array testbench
+--------------------
+
+``benches/passarray.sp`` measures pass_ldo in one deck, in three circuits.
+The first holds S and B at 1.55 V, G at 0 V and D at 1.45 V, so that VSG is
+1.55 V and VSD is 0.1 V, and prints ``ron_ohm``, which is 0.1 V divided by
+the drain current, for the locked stretch row pass_ron. The second holds one
+kit sg13_hv_pmos of the cell's total width, length and finger count at the
+same point and prints ``kit_ron_ohm``. The deck prints their difference as
+``strap_ohm``, the series resistance of the S and D straps together. The
+third holds the cell at the sizing point, with S and B at 1.55 V, G at 0.1 V
+and D at 1.176 V, and prints the drain current as ``id_ma``. The deck takes
+the cell's total size from ``build/bench/params.sp``, which ``make`` writes
+from the case file.
+
+The project's configuration holds two rows of its own on this bench.
+pass_strap holds strap_ohm at 1 ohm or less, and pass_current holds id_ma at
+10 mA or more. Both are judged at every corner and at -40, 27 and 125 C, and
+the ss corners at 125 C give the least current.
+
+The drop across the source strap also lowers the device's VSG, so strap_ohm
+reads the source strap about 10 % high. The kit device's on-resistance at
+tt and 27 C rises by 14.3 ohm for each volt that VSG falls (a scratch
+ngspice deck of 0.01 V steps, 2026-12-25, not kept), which adds about
+0.01 ohm at 7.2 mA through the 0.10 ohm source strap. On the schematic
+netlist, where the segments are kit devices without straps, strap_ohm reads
+below 0.3 uohm at tt from -40 to 125 C (``signoff sim signoff/primitives.toml
+passarray --schematic --corner tt_rtyp_ctyp`` on the tree that became commit
+52e9871, 2026-12-25), so the repeated segments and the single kit device
+agree.
+
+.. list-table:: Pass array figures on the extracted layout (make test, signoff run signoff/primitives.toml, commit 1f0e68c, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - on-resistance at VSG 1.55 V and VSD 0.1 V, typical
+     - 14.14 ohm
+     - tt_rtyp_ctyp, 27 C
+   * - on-resistance, highest
+     - 18.58 ohm
+     - ss_rwcs_cwcs and ss_rbcs_cbcs, 125 C
+   * - on-resistance, lowest
+     - 10.93 ohm
+     - ff_rbcs_cbcs and ff_rwcs_cwcs, -40 C
+   * - strap resistance, S and D together (limit 1 ohm)
+     - 0.181 to 0.182 ohm
+     - all 21 corner and temperature runs
+   * - drain current at the sizing point, least (limit 10 mA)
+     - 12.84 mA
+     - ss_rwcs_cwcs, 125 C
+   * - drain current at the sizing point, greatest
+     - 20.96 mA
+     - ff_rbcs_cbcs, -40 C
+   * - area
+     - 1053.5 um2
+     - signoff's lvs figure
+   * - wiring capacitance
+     - 379 fF
+     - signoff's pex figure
+
+A ``signoff run`` of a scratch configuration that included the primitives'
+limits and listed only pass_ldo and this bench took 6.9 s of wall time for
+drc, lvs, pex and the 21 bench runs, on 2026-12-25 at commit 52e9871.

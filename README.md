@@ -79,6 +79,12 @@ each key gives its unit.
 | mirror | iin_ua | number | uA | input current of the testbench |
 | pair | id_ua | number | uA | drain current of each side in the testbench |
 | pair | vcm_v | number | V | input common-mode voltage of the testbench |
+| pass_array | w | number | um | finger width |
+| pass_array | l | number | um | gate length |
+| pass_array | fingers | integer | | fingers of one segment |
+| pass_array | columns | integer | | segments along each row |
+| pass_array | rows | integer | | rows of segments |
+| pass_array | guard_ring | "ntap" or "none" | | n-tap ring around the array, or one n-tap bar below it |
 
 The mirror's ports are IN and OUT1 to OUTk, one for each entry of ratio, with
 S and B. The pair's ports are INP, INN, OUTP, OUTN, S and B, and OUTP is the
