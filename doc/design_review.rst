@@ -122,8 +122,12 @@ them.
      - The pass array is sized at ss 125 C and VIN 1.55 V with the driver's
        lowest gate level and its straps, and the bias, amplifier and driver
        work from VIN 1.5 V at every corner.
-     - ldo:\* (row dropout at ss 125 C and ss -40 C) and
-       giesta:primitive:pass_array
+     - ldo:\* (row dropout at ss 125 C and ss -40 C). The pass device
+       alone is covered by the project's row pass_current in
+       signoff/primitives.toml, which holds pass_ldo (848 um at 0.45 um)
+       to 10 mA or more at S 1.55 V, G 0.1 V and D 1.176 V, with its
+       extracted straps, at every corner and temperature, and by the row
+       pass_strap, which holds the straps below 1 ohm.
    * - R9. Start-up is checked at one ramp rate
      - serious
      - A start-up circuit that works only on a fast VIN ramp would pass every
