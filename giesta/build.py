@@ -6,7 +6,7 @@ import sys
 from giesta import cases
 from giesta.export import lg2json, netlist
 from giesta.export.netlist import MATCHED_KINDS
-from giesta.primitives import dummy_row, guard_ring, mirror, pair
+from giesta.primitives import dummy_row, guard_ring, ladder, mirror, pair
 from giesta.tech.probe import ProbeTable
 from giesta.tech.templates import load
 
@@ -23,6 +23,9 @@ def generate(case, templates, table):
     if case.kind == "pair":
         return pair.build(case.name, case.device, case.w, case.l, case.fingers, case.multiplier, case.dummies,
                           case.guard_ring, templates, table)
+    if case.kind == "ladder":
+        return ladder.build(case.name, case.device, case.w, case.l, case.units, case.dummies, case.guard_ring,
+                            templates, table)
     raise ValueError(f"no generator for primitive {case.kind}")
 
 
@@ -38,6 +41,9 @@ def bench_parameters(found):
         if case.kind == "pair":
             lines.append(f".param {case.name}_id = {case.id_ua:g}u")
             lines.append(f".param {case.name}_vcm = {case.vcm_v:g}")
+        if case.kind == "ladder":
+            lines.append(f".param {case.name}_vtop = {case.vtop_v:g}")
+            lines.append(f".param {case.name}_units = {case.units}")
     return "\n".join(lines) + "\n"
 
 

@@ -122,7 +122,7 @@ def test_default_build_writes_each_cell(default_build):
     out, _ = default_build
     names = [case.name for case in cases.load(DEFAULTS)]
 
-    assert len(names) == 6
+    assert len(names) == 7
     for name in names:
         assert (out / "lg2" / f"{name}.json").is_file(), name
         assert f".subckt {name} " in (out / "spice" / f"{name}.spice").read_text(), name

@@ -77,8 +77,9 @@ def test_defaults_load():
         ("mirror", "mirror_p8"),
         ("pair", "pair_p"),
         ("pair", "pair_n"),
+        ("ladder", "ladder_rppd"),
     ]
-    ring, row, nmos, pmos, pair_p, pair_n = cases
+    ring, row, nmos, pmos, pair_p, pair_n = cases[:6]
     assert ring == GuardRing("guard_ring_p", "ptap", 8.0, 4.0)
     assert row == DummyRow("dummy_row_n", "nmos", 2.0, 1.0, 4)
     assert nmos == Mirror("mirror_n4", "nmos", 2.0, 1.0, 2, 1, [4], 1, "ptap", 10.0)
@@ -218,7 +219,7 @@ def test_command_lists_cases():
 
     assert result.returncode == 0
     assert [line.split()[2] for line in result.stdout.splitlines()] == [
-        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n"]
+        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n", "ladder_rppd"]
     assert result.stderr == ""
 
 

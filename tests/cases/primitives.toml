@@ -60,3 +60,13 @@ dummies = 1                    # count, dummy fingers at each row end
 guard_ring = "ptap"            # ptap, ntap or none
 id_ua = 4.0                    # uA, the testbench's drain current of each side
 vcm_v = 1.2                    # V, the testbench's input common-mode voltage
+
+[[ladder]]
+name = "ladder_rppd"           # cell name
+device = "rppd"                # rppd or rhigh
+w = 1.2                        # um, body width of one unit
+l = 17.2                       # um, body length of one unit
+units = 40                     # count, units in series between T0 and T40
+dummies = 1                    # count, dummy units at each end of the row
+guard_ring = "ptap"            # ptap or none
+vtop_v = 1.2                   # V, the testbench's voltage across the ladder
