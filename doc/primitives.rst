@@ -176,6 +176,93 @@ starts at 0.45 um for PMOS too, although the kit allows 0.4 um, because
 half a column pitch in the middle must hold a gate stub, a gate strap's via
 pad and the Metal1 space between them.
 
+Divider ladder
+--------------
+
+The ladder is a feedback divider of ``units`` equal straight resistors in
+series, drawn by the kit's rppd or rhigh PCell with an unbent body (b = 0).
+The units stand side by side in one row with 0.36 um of poly between
+neighbours, and they run up and down in turn, so unit k and unit k + 1 meet
+at the top heads when k is odd and at the bottom heads when k is even. A
+Metal1 strap joins the two heads at each joint, and tap Tk is labelled on
+that strap. T0 is the bottom head of unit 1 and TN the free head of unit N.
+``dummies`` dummy units end the row on each side. A Metal1 strap over each
+dummy's body shorts its heads and runs down to the ring's bottom bar, so
+every dummy sits on B. A closed ptap ring surrounds the row. Without a
+ring, a single ptap bar below the row ties the substrate, in the place of
+the ring's bottom bar. B is the resistors' substrate terminal.
+
+.. list-table:: Ladder ports
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Use
+   * - T0
+     - Metal1 head
+     - bottom of the ladder, the head of unit 1
+   * - T1 .. TN-1
+     - Metal1 strap
+     - tap k, the joint of unit k and unit k + 1
+   * - TN
+     - Metal1 head
+     - top of the ladder, the free head of unit N
+   * - B
+     - Metal1 ring or bar
+     - the substrate, bulk terminal of every unit and both heads of every dummy
+
+.. list-table:: Ladder parameters
+   :header-rows: 1
+
+   * - Key
+     - Allowed
+     - Meaning
+   * - device
+     - rppd, rhigh
+     - resistor type
+   * - w
+     - 0.5 to 20 um, in steps of 10 nm
+     - body width of one unit
+   * - l
+     - 0.5 (rppd) or 0.96 (rhigh) to 100 um, in steps of 10 nm
+     - body length of one unit, between the heads
+   * - units
+     - 2 to 40
+     - units in series between T0 and TN
+   * - dummies
+     - 1 to 4
+     - dummy units at each end of the row
+   * - guard_ring
+     - ptap, none
+     - ring type
+   * - vtop_v
+     - a number in V
+     - voltage across the ladder in the testbench
+
+The subcircuit holds one line for each unit, ``XRk T(k-1) Tk B`` with the
+kit's ``rppd`` or ``rhigh`` and its w, l and b = 0, and one line ``B B B``
+for each dummy. No line carries m=.
+
+The default case ladder_rppd is the regulator's divider. It has 40 rppd
+units of 1.2 um by 17.2 um, which is 826 um2 of body, and you take beta =
+0.5 at T20. The plan limits the ladder to 40 units, so that moving the tap
+by one unit moves VOUT by about 5 %. The body length was chosen with the
+kit's model, heads and contacts included, for 8 uA at 1.2 V at tt and 27 C.
+On the schematic the bodies alone give 8.09 uA and the whole units 8.00 uA,
+so the heads add about 1.1 % to each unit.
+
+An rhigh ladder of 6 units of 0.5 um by 4 um with 2 dummies and a tap bar,
+an rhigh ladder of 2 units of 0.5 um by 0.96 um with a ring, and an rppd
+ladder of 3 units of 0.5 um by 0.5 um with 4 dummies and a tap bar passed
+drc, lvs and pex. They ran on 2026-12-25 with the generator of commit
+b6e4db1, from a scratch case file and a scratch signoff configuration that
+were not kept.
+
+The row is straight, so the units below T20 lie on the left half of the row
+and those above it on the right half. A linear gradient of sheet resistance
+across the row therefore moves the middle tap, and neither the mismatch
+samples nor the corners model such a gradient.
+
 Guard ring
 ----------
 
@@ -395,3 +482,58 @@ only that the layout's wiring adds less than about 1 uV.
    * - run time of the layout check on pair_p, the largest cell
      - 0.015 s
      - ``make check-layout`` in the same run
+
+Ladder testbench
+----------------
+
+``benches/ladder.sp`` measures ladder_rppd. It holds T0 and B at 0 V and
+TN at the case's ``vtop_v``, and it prints ``ratio_err_pct``, which is
+abs(V(Tk) / (k / N x VTOP) - 1) x 100, once for each inner tap. It also
+prints the ladder's current as ``ladder_rppd_current_ua`` and the signed
+error of the middle tap T(N/2) as ``ladder_rppd_beta_dev_pct`` once a run,
+for the stretch row ladder_spread. The deck takes the top voltage and the
+unit count from ``build/bench/params.sp``. Its instance lists the default
+case's 41 taps, so a case of another unit count fails the run on its node
+count instead of reading the wrong taps.
+
+``tests/test_ladder_bench.py`` runs the deck at tt and 27 C on the
+schematic netlist. With no plant every tap reads below 0.0002 %. It then
+makes unit 1, 20, 21 and 40 in turn 1 % longer in a copy of the netlist and
+compares every tap with the hand calculation. The body is about 98.9 % of a
+unit's resistance, so the unit grows by 0.989 %. A tap below the planted
+unit then reads 40 / (40 + 0.00989) - 1, which is -0.0247 %, and a tap k at
+or above it reads (k + 0.00989) / k x 40 / (40 + 0.00989) - 1, which is
+0.96 % at T1. The middle tap reads +0.0247 % with unit 20 planted and
+-0.0247 % with unit 21 planted. Every tap agrees with the hand calculation
+within 1 %. The test also checks the current against 1.2 V over the 40
+bodies alone (8.09 uA against 8.00 uA simulated).
+
+On the extracted layout each tap reads an error that falls as 1 / k. The
+wiring between the T0 label and unit 1's contacts carries the whole ladder
+current, and about 0.3 ohm there lifts every tap by about 2.5 uV. The
+worst tap is therefore T1.
+
+.. list-table:: Ladder figures on the extracted layout (signoff run of a scratch configuration with ladder_rppd and the ladder bench alone, --only drc,lvs,pex,spec, commit bd3e904, 2026-12-25)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Where
+   * - ratio error, worst tap (limit 0.2 %)
+     - 0.0083 %
+     - T1, ff_rbcs_cbcs and ss_rbcs_cbcs, -40 C
+   * - current
+     - 8.00 uA
+     - tt_rtyp_ctyp, 27 C
+   * - current, lowest and highest
+     - 7.15 and 8.95 uA
+     - res wcs at 125 C and res bcs at -40 C
+   * - middle tap error sigma over 40 mismatch samples
+     - 0.062 %, which is 0.74 mV at a VOUT of 1.2 V
+     - tt_rtyp_ctyp, 27 C
+   * - area of ladder_rppd
+     - 1452 um2
+     - signoff's lvs figure
+   * - run time of that signoff run
+     - 8.3 s
+     - wall time on the shared 8-core machine

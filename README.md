@@ -79,10 +79,18 @@ each key gives its unit.
 | mirror | iin_ua | number | uA | input current of the testbench |
 | pair | id_ua | number | uA | drain current of each side in the testbench |
 | pair | vcm_v | number | V | input common-mode voltage of the testbench |
+| ladder | device | "rppd" or "rhigh" | | kit resistor of every unit |
+| ladder | w | number | um | body width of one unit |
+| ladder | l | number | um | body length of one unit, between its heads |
+| ladder | units | integer | | units in series between T0 and TN |
+| ladder | dummies | integer | | dummy units at each end of the row |
+| ladder | guard_ring | "ptap" or "none" | | ring around the cell |
+| ladder | vtop_v | number | V | voltage across the ladder in the testbench |
 
 The mirror's ports are IN and OUT1 to OUTk, one for each entry of ratio, with
 S and B. The pair's ports are INP, INN, OUTP, OUTN, S and B, and OUTP is the
-drain of the device whose gate is INP. You may write a number as an integer (2 for 2.0), but you must write an
+drain of the device whose gate is INP. The ladder's ports are T0 to TN, one for each joint and
+end of its N units, and B. You may write a number as an integer (2 for 2.0), but you must write an
 integer without a decimal point.
 
 `make` reads every case file first. A missing key, a value of the wrong type, an
