@@ -537,3 +537,7 @@ worst tap is therefore T1.
    * - run time of that signoff run
      - 8.3 s
      - wall time on the shared 8-core machine
+
+A full ``make test`` of commit 2922d38 on 2026-12-25, whose signoff run of
+signoff/primitives.toml covers every default cell, gave the same worst
+ratio error, spread and area for ladder_rppd.
