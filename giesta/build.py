@@ -6,7 +6,7 @@ import sys
 from giesta import cases
 from giesta.export import lg2json, netlist, symbol
 from giesta.export.netlist import MATCHED_KINDS
-from giesta.primitives import cap_array, dummy_row, guard_ring, mirror, pair, pass_array
+from giesta.primitives import cap_array, dummy_row, guard_ring, ladder, mirror, pair, pass_array
 from giesta.tech.probe import ProbeTable
 from giesta.tech.templates import load
 
@@ -26,6 +26,9 @@ def generate(case, templates, table):
     if case.kind == "pass_array":
         return pass_array.build(case.name, case.w, case.l, case.fingers, case.columns, case.rows, case.guard_ring,
                                 templates, table)
+    if case.kind == "ladder":
+        return ladder.build(case.name, case.device, case.w, case.l, case.units, case.dummies, case.guard_ring,
+                            templates, table)
     if case.kind == "cap_array":
         return cap_array.build(case.name, case.w, case.l, case.columns, case.rows, case.dummy_ring, templates, table)
     raise ValueError(f"no generator for primitive {case.kind}")
@@ -48,6 +51,9 @@ def bench_parameters(found):
             lines.append(f".param {case.name}_w = {round(case.w * 1000) * fingers / 1000:g}u")
             lines.append(f".param {case.name}_l = {case.l:g}u")
             lines.append(f".param {case.name}_ng = {fingers}")
+        if case.kind == "ladder":
+            lines.append(f".param {case.name}_vtop = {case.vtop_v:g}")
+            lines.append(f".param {case.name}_units = {case.units}")
         if case.kind == "cap_array":
             lines.append(f".param {case.name}_units = {case.columns * case.rows}")
             lines.append(f".param {case.name}_w = {case.w:g}u")

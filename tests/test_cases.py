@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from giesta.cases import CapArray, CaseError, DummyRow, GuardRing, Mirror, Pair, PassArray, load
+from giesta.cases import CapArray, CaseError, DummyRow, GuardRing, Ladder, Mirror, Pair, PassArray, load
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -78,10 +78,11 @@ def test_defaults_load():
         ("pair", "pair_p"),
         ("pair", "pair_n"),
         ("pass_array", "pass_ldo"),
+        ("ladder", "ladder_rppd"),
         ("cap_array", "cap_100p"),
         ("cap_array", "cap_ring3"),
     ]
-    ring, row, nmos, pmos, pair_p, pair_n, pass_ldo, cap_100p, cap_ring3 = cases
+    ring, row, nmos, pmos, pair_p, pair_n, pass_ldo, ladder_rppd, cap_100p, cap_ring3 = cases
     assert ring == GuardRing("guard_ring_p", "ptap", 8.0, 4.0)
     assert row == DummyRow("dummy_row_n", "nmos", 2.0, 1.0, 4)
     assert nmos == Mirror("mirror_n4", "nmos", 2.0, 1.0, 2, 1, [4], 1, "ptap", 10.0)
@@ -89,6 +90,7 @@ def test_defaults_load():
     assert pair_p == Pair("pair_p", "pmos", 4.0, 2.0, 2, 1, 1, "ntap", 4.0, 0.6)
     assert (pair_n.device, pair_n.guard_ring, pair_n.vcm_v) == ("nmos", "ptap", 1.2)
     assert pass_ldo == PassArray("pass_ldo", 10.6, 0.45, 10, 4, 2, "ntap")
+    assert ladder_rppd == Ladder("ladder_rppd", "rppd", 1.2, 17.2, 40, 1, "ptap", 1.2)
     assert cap_100p == CapArray("cap_100p", 32.2, 32.2, 8, 8, False)
     assert cap_ring3 == CapArray("cap_ring3", 20.0, 20.0, 3, 3, True)
 
@@ -224,8 +226,8 @@ def test_command_lists_cases():
 
     assert result.returncode == 0
     assert [line.split()[2] for line in result.stdout.splitlines()] == [
-        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n", "pass_ldo", "cap_100p",
-        "cap_ring3"]
+        "guard_ring_p", "dummy_row_n", "mirror_n4", "mirror_p8", "pair_p", "pair_n", "pass_ldo", "ladder_rppd",
+        "cap_100p", "cap_ring3"]
     assert result.stderr == ""
 
 

@@ -70,6 +70,16 @@ columns = 4                    # count, segments along x
 rows = 2                       # count, segments along y
 guard_ring = "ntap"            # ntap or none
 
+[[ladder]]
+name = "ladder_rppd"           # cell name
+device = "rppd"                # rppd or rhigh
+w = 1.2                        # um, body width of one unit
+l = 17.2                       # um, body length of one unit
+units = 40                     # count, units in series between T0 and T40
+dummies = 1                    # count, dummy units at each end of the row
+guard_ring = "ptap"            # ptap or none
+vtop_v = 1.2                   # V, the testbench's voltage across the ladder
+
 [[cap_array]]
 name = "cap_100p"              # cell name
 w = 32.2                       # um, width of one unit's MIM
