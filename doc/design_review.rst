@@ -162,7 +162,11 @@ them.
      - minor
      - A minimum-width rhigh ladder gave 0.5 % sigma, which is 6 mV at VOUT.
      - The ladder uses at least 800 um2 of rhigh, or rppd.
-     - ldo:\* (row vout_mismatch over 40 samples) and giesta:primitive:ladder
+     - ldo:\* (row vout_mismatch over 40 samples). The default ladder
+       ladder_rppd has 826 um2 of rppd body, and the project's stretch row
+       ladder_spread reads a sigma of 0.062 % at its middle tap over 40
+       mismatch samples at tt and 27 C (make test on the merge of the
+       primitive branches, 2026-12-25).
 
 Findings of the second review of the regulator
 ----------------------------------------------
@@ -227,7 +231,8 @@ they concern is built yet.
      - With 120 units, one unit moves VOUT to 1.2203 or 1.1803 V, inside the
        1.176 to 1.224 V window.
      - The ladder has 40 units or fewer, so one unit moves VOUT by about 5 %.
-     - giesta:primitive:ladder and giesta:fault:divider_skew
+     - giesta:fault:divider_skew. The ladder generator refuses more than
+       40 units (tests/test_ladder.py), and the default ladder has 40.
 
 Cases of a second reading
 -------------------------

@@ -5,9 +5,11 @@ CMOS, built on the kit's sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh and cap_cmim
 devices. The blocks planned on these primitives are a capless linear regulator
 and a constant-gm bias block.
 
-This release holds the technology layer, four primitives, which are the
-guard ring, the dummy row, the current mirror and the common-centroid
-differential pair, and the layout check of dummies and guard rings.
+This release holds the technology layer, seven primitives and the layout
+check of dummies and guard rings. The primitives are the guard ring, the
+dummy row, the current mirror, the common-centroid differential pair, the
+segmented pass array, the divider ladder and the cap_cmim array. Each cell
+has a layout, a netlist, a LEF abstract and an xschem symbol.
 Everything else that is planned, and every figure that is not met yet, is
 listed in signoff/pending.
 
@@ -125,11 +127,12 @@ allowed range, and nothing is written to build/.
 | LEF abstract | build/lef/CELL.lef | the cell's size, a pin for each port and an obstruction over all other metal |
 | symbol | build/sym/CELL.sym | the xschem symbol, which includes build/spice/CELL.spice |
 | fallback report | build/report/fallback.rst | each cell and shape that laygo2 could not express and klayout.db drew instead |
-| testbench parameters | build/bench/params.sp | each mirror's input current and ratios and each pair's current and common mode, from the case file |
+| testbench parameters | build/bench/params.sp | the testbench parameters of each case (a mirror's input current and ratios, a pair's current and common mode, a pass array's total size, a ladder's voltage and unit count, a cap array's unit count and size), from the case file |
 | layout check list | build/check-layout.list | the cells that `make check-layout` checks |
 
 doc/primitives.rst describes each primitive's layout, ports and parameters,
-the layout check, and the mirror and pair testbenches with their figures. doc/design_review.rst lists each
+the views, the layout check, and the testbenches of the mirror, pair, pass
+array, ladder and cap array with their figures. doc/design_review.rst lists each
 finding of the plan's design review with the test or run that covers it.
 
 ## Continuous integration
