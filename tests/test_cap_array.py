@@ -11,7 +11,8 @@ from giesta.build import bench_parameters
 from giesta.export import netlist
 from giesta.primitives import cap_array
 from giesta.tech.probe import capacitor_params
-from giesta.tech.templates import load
+
+from stand_in import STOP, STOP_TEMPLATES, ChecksPassed
 
 # Sizes inside every limit, in um
 ARRAY = {"w": 10.0, "l": 10.0, "columns": 3, "rows": 2, "dummy_ring": False}
@@ -19,21 +20,6 @@ ARRAY = {"w": 10.0, "l": 10.0, "columns": 3, "rows": 2, "dummy_ring": False}
 # Layers that carry the plates, and the cut that joins them outside a MIM
 METALS = ("TopMetal1", "Metal5")
 CUT = "TopVia1"
-
-
-class ChecksPassed(Exception):
-    """Raised by the stand-in probe table once a build has passed its checks"""
-
-
-class StopAtProbe:
-    """Probe table that stops a build at its first PCell look-up"""
-
-    def entry(self, cell, params):
-        raise ChecksPassed
-
-
-STOP = StopAtProbe()
-STOP_TEMPLATES = load(STOP)
 
 
 def build_stopped(**changes):

@@ -1,28 +1,20 @@
 """Capacitor array testbench sense and scale"""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_runner import bench_body, kit_ngspice, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 DECK = ROOT / "benches" / "caparray.sp"
 PARAMS = BUILD / "bench" / "params.sp"
 CELLS = ("cap_100p", "cap_ring3")
-TIMEOUT = 120
 
 # One unit line of each cell's subcircuit, removed or repeated by a plant
 UNIT_LINE = re.compile(r"^XC1 TOP BOT cap_cmim .*$", re.MULTILINE)
-
-
-def kit_models():
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    assert models.is_dir(), f"{models} is missing: PDK_ROOT must name the folder that holds ihp-sg13g2"
-    return models
 
 
 def parameters(text=None):
@@ -49,7 +41,6 @@ def netlist(cell, plant=None):
 
 def run(folder, planted=None, params=None):
     """Run the testbench at tt, typical capacitance and 27 C on the schematic netlists and return its figures."""
-    shutil.copy(kit_models().parent / ".spiceinit", folder / ".spiceinit")
     for cell in CELLS:
         plant = planted[1] if planted and planted[0] == cell else None
         (folder / f"{cell}.spice").write_text(netlist(cell, plant))
@@ -57,22 +48,13 @@ def run(folder, planted=None, params=None):
     assert params.is_file(), f"{params} is missing: run make before the tests"
 
     # Put the bench's body under the kit's models and the cells
-    body = DECK.read_text().splitlines()[1:]
-    body = [line.replace("$ROOT/build/bench/params.sp", str(params)) for line in body if line.strip().lower() != ".end"]
-    deck = ["* caparray testbench at typical capacitance, 27 C", ".lib cornerCAP.lib cap_typ", ".temp 27",
-            ".param vdd = 3.3", *(f".include {cell}.spice" for cell in CELLS), ".control", "set num_threads = 1",
-            ".endc", *body, ".end"]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT, env=environment)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
-        figures.setdefault(name, []).append(float(value))
-    read = ", ".join(f"{name} = {values}" for name, values in figures.items())
+    header = [".lib cornerCAP.lib cap_typ", ".temp 27", ".param vdd = 3.3",
+              *(f".include {cell}.spice" for cell in CELLS)]
+    body = bench_body(DECK, "$ROOT/build/bench/params.sp", str(params))
+    result = simulate(folder, "caparray testbench at typical capacitance, 27 C", header, body)
+    read = ", ".join(f"{name} = {values}" for name, values in result.figures.items())
     print(f"caparray testbench, planted {planted}: {read}")
-    return result.returncode, output, figures
+    return result.status, result.output, result.figures
 
 
 def run_clean(folder, planted=None):
@@ -90,7 +72,7 @@ def kit_figures():
     The kit's cap_cmim passes w and l to the core model in um as plain
     numbers (l/sf with sf = 1e-6), so CJ reads as F per um2 and CJSW as F per um.
     """
-    models = kit_models()
+    models = kit_ngspice() / "models"
     corners = (models / "cornerCAP.lib").read_text()
     typical = re.search(r"^\.LIB cap_typ\s*$(.*?)^\.ENDL cap_typ\s*$", corners,
                         re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -121,7 +103,7 @@ def test_kit_unit_matches_area_and_perimeter_figures(tmp_path):
 def test_hand_check_needs_both_kit_figures(tmp_path, monkeypatch):
     models = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     models.mkdir(parents=True)
-    source = kit_models()
+    source = kit_ngspice() / "models"
     (models / "cornerCAP.lib").write_text((source / "cornerCAP.lib").read_text().replace("cap_carea", "cap_garbled"))
     (models / "capacitors_mod.lib").write_text((source / "capacitors_mod.lib").read_text())
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))

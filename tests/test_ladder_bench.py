@@ -1,20 +1,18 @@
 """Ladder testbench sense and scale"""
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from giesta import cases
 
+from bench_runner import bench_body, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 DECK = ROOT / "benches" / "ladder.sp"
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
-TIMEOUT = 120
 
 # rppd at res_typ: sheet resistance in ohm and the model's width offset
 # (weff = w + 6 nm), both from the kit's cornerRES.lib and resistors_mod.lib
@@ -49,29 +47,16 @@ def netlist(planted=None, drop_last=False):
 def run(folder, text, root=ROOT):
     """Run the ladder testbench at tt and 27 C on a netlist and return its exit code, output and figures."""
     ladder = case()
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    assert kit.is_file(), f"{kit} is missing: PDK_ROOT must name the folder that holds ihp-sg13g2"
-    shutil.copy(kit, folder / ".spiceinit")
     (folder / f"{ladder.name}.spice").write_text(text)
 
     # Put the bench's body under the kit's models and the cell
-    body = DECK.read_text().splitlines()[1:]
-    body = [line.replace("$ROOT", str(root)) for line in body if line.strip().lower() != ".end"]
-    deck = ["* ladder testbench at tt, 27 C", ".lib cornerRES.lib res_typ", ".temp 27",
-            f".include {ladder.name}.spice", ".control", "set num_threads = 1", ".endc", *body, ".end"]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT, env=environment)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
-        figures.setdefault(name, []).append(float(value))
-    failed = result.returncode != 0 or re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE)
-    print(f"ladder testbench: exit {result.returncode}, " + ", ".join(
+    header = [".lib cornerRES.lib res_typ", ".temp 27", f".include {ladder.name}.spice"]
+    result = simulate(folder, "ladder testbench at tt, 27 C", header, bench_body(DECK, "$ROOT", str(root)))
+    figures = result.figures
+    print(f"ladder testbench: exit {result.status}, " + ", ".join(
         f"{name} = {values if len(values) < 4 else f'{len(values)} values, largest {max(values):.6g}'}"
         for name, values in figures.items()))
-    return bool(failed), output, figures
+    return result.failed, result.output, figures
 
 
 def expected_errors(units, planted, growth):

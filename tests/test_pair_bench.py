@@ -1,17 +1,14 @@
 """Pair testbench sense and scale"""
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_runner import bench_body, simulate
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 DECK = ROOT / "benches" / "pair.sp"
-TIMEOUT = 120
 
 # A 1 mV source in series with one device's gate, for each cell and device.
 # Each puts the device's gate 1 mV above the pair's input pin, so in both
@@ -37,28 +34,15 @@ def netlist(cell, planted=None):
 
 def run(folder, planted=None):
     """Run the pair testbench at tt and 27 C on the schematic netlists and return its figures."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    assert kit.is_file(), f"{kit} is missing: PDK_ROOT must name the folder that holds ihp-sg13g2"
-    shutil.copy(kit, folder / ".spiceinit")
     for cell in ("pair_p", "pair_n"):
         (folder / f"{cell}.spice").write_text(netlist(cell, planted[1] if planted and planted[0] == cell else None))
 
     # Put the bench's body under the kit's models and the cells
-    body = DECK.read_text().splitlines()[1:]
-    body = [line.replace("$ROOT", str(ROOT)) for line in body if line.strip().lower() != ".end"]
-    deck = ["* pair testbench at tt, 27 C", ".lib cornerMOShv.lib mos_tt", ".temp 27", ".param vdd = 3.3",
-            ".include pair_p.spice", ".include pair_n.spice", ".control", "set num_threads = 1", ".endc",
-            *body, ".end"]
-    (folder / "run.sp").write_text("\n".join(deck) + "\n")
-    environment = {**os.environ, "PDK": "ihp-sg13g2"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=TIMEOUT, env=environment)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
-    assert not re.search(r"^\s*error", output, re.IGNORECASE | re.MULTILINE), output[-2000:]
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
-        figures.setdefault(name, []).append(float(value))
+    header = [".lib cornerMOShv.lib mos_tt", ".temp 27", ".param vdd = 3.3", ".include pair_p.spice",
+              ".include pair_n.spice"]
+    result = simulate(folder, "pair testbench at tt, 27 C", header, bench_body(DECK, "$ROOT", str(ROOT)))
+    assert not result.failed, result.output[-2000:]
+    figures = result.figures
     print(f"pair testbench, planted {planted}: " + ", ".join(f"{name} = {values}" for name, values in figures.items()))
     return figures
 

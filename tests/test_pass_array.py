@@ -9,7 +9,8 @@ from giesta import build, cases
 from giesta.export import lg2json, netlist
 from giesta.primitives import pass_array
 from giesta.primitives.common import new_design
-from giesta.tech.templates import load
+
+from stand_in import STOP, STOP_TEMPLATES
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -34,21 +35,6 @@ LOAD_MA = 10.0
 # 2026-12-25 of a configuration that included the primitives' limits and
 # listed only pass_ldo and the passarray bench, at commit 52e9871
 SIMULATED_STRAP_OHM = 0.182
-
-
-class ChecksPassed(Exception):
-    """Raised by the stand-in probe table once a build has passed its checks"""
-
-
-class StopAtProbe:
-    """Probe table that stops a build at its first PCell look-up"""
-
-    def entry(self, cell, params):
-        raise ChecksPassed
-
-
-STOP = StopAtProbe()
-STOP_TEMPLATES = load(STOP)
 
 
 def build_pass(**changes):

@@ -4,7 +4,8 @@ import pytest
 
 from giesta.export import lg2json
 from giesta.primitives import dummy_row, guard_ring, mirror, pair
-from giesta.tech.templates import load
+
+from stand_in import STOP, STOP_TEMPLATES, ChecksPassed
 
 # Sizes inside every limit, in um, one set a primitive
 RING = {"tap": "ptap", "inner_width": 8.0, "inner_height": 4.0}
@@ -14,21 +15,6 @@ MIRROR = {"device": "nmos", "w": 2.0, "l": 1.0, "fingers": 2, "multiplier": 1, "
 PAIR = {"device": "nmos", "w": 2.0, "l": 2.0, "fingers": 2, "multiplier": 1, "dummies": 1,
         "guard_ring_type": "ptap"}
 PMOS = {"device": "pmos", "guard_ring_type": "ntap"}
-
-
-class ChecksPassed(Exception):
-    """Raised by the stand-in probe table once a build has passed its checks"""
-
-
-class StopAtProbe:
-    """Probe table that stops a build at its first PCell look-up"""
-
-    def entry(self, cell, params):
-        raise ChecksPassed
-
-
-STOP = StopAtProbe()
-STOP_TEMPLATES = load(STOP)
 
 
 def build_ring(**changes):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from giesta.export.cellfiles import InputError, read_layout, read_netlist
 from giesta.export.netlist import MARKER, MATCHED_KINDS
 from giesta.tech.layers import LAYERS
 
@@ -18,10 +19,6 @@ PASSIVE_DEVICES = ("rppd", "rhigh", "cap_cmim")
 RING_TYPES = {"nmos": "P", "pmos": "N"}
 CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 ENDS = {"x": ("left", "right"), "y": ("bottom", "top")}
-
-
-class InputError(Exception):
-    """A file that the check cannot read or parse"""
 
 
 @dataclass
@@ -316,25 +313,11 @@ def check_placement(geometry, cell, transformation, device):
 
 def read_inputs(cell_name, build):
     """Return the netlist's subcircuits and the GDS layout of a cell."""
-    spice = build / "spice" / f"{cell_name}.spice"
-    gds = build / "gds" / f"{cell_name}.gds"
-    try:
-        text = spice.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"cannot read the netlist {spice}: {error}") from None
+    text, spice = read_netlist(cell_name, build)
     subcircuits = parse_netlist(text, spice)
     if cell_name not in subcircuits:
         raise InputError(f"{spice} has no .subckt {cell_name}")
-    if not gds.is_file():
-        raise InputError(f"cannot read the GDS {gds}: there is no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise InputError(f"cannot read the GDS {gds}: {error}") from None
-    if not layout.has_cell(cell_name):
-        raise InputError(f"{gds} has no cell {cell_name}")
-    return subcircuits, layout
+    return subcircuits, read_layout(cell_name, build)
 
 
 def position(transformation, dbu):

@@ -8,16 +8,14 @@ from pathlib import Path
 
 import klayout.db as db
 
+from giesta.export.cellfiles import InputError, read_layout, read_netlist
+
 # Run as python -m giesta.export.lef CELL [CELL ...] [--build DIR]. It reads
 # build/gds/CELL.gds and build/spice/CELL.spice and writes build/lef/CELL.lef.
 
 TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 LAYER_MAP = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map"
 DBU = 0.001
-
-
-class InputError(Exception):
-    """A file that the writer cannot read or parse"""
 
 
 class CellError(Exception):
@@ -148,25 +146,13 @@ def subcircuit_ports(text, cell, source):
 
 def read_inputs(cell, build):
     """Return the netlist's ports and the GDS layout of a cell."""
-    spice = build / "spice" / f"{cell}.spice"
-    gds = build / "gds" / f"{cell}.gds"
-    try:
-        text = spice.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"cannot read the netlist {spice}: {error}") from None
+    text, spice = read_netlist(cell, build)
     ports = subcircuit_ports(text, cell, spice)
-    if not gds.is_file():
-        raise InputError(f"cannot read the GDS {gds}: there is no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise InputError(f"cannot read the GDS {gds}: {error}") from None
-    if not layout.has_cell(cell):
-        raise InputError(f"{gds} has no cell {cell}")
+    layout = read_layout(cell, build)
 
     # Keep the kit's LEF database of 1000 units a micron
     if abs(layout.dbu - DBU) > 1e-12:
+        gds = build / "gds" / f"{cell}.gds"
         raise InputError(f"{gds} has a database unit of {layout.dbu:g} um, and the kit's LEF needs {DBU:g} um")
     return ports, layout
 
