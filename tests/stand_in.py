@@ -1,4 +1,6 @@
-"""Stand-in probe table of the refusal tests"""
+"""Shared parts of the refusal tests"""
+
+import pytest
 
 from giesta.tech.templates import load
 
@@ -16,3 +18,14 @@ class StopAtProbe:
 
 STOP = StopAtProbe()
 STOP_TEMPLATES = load(STOP)
+
+
+def refused(build, changes, parameter, value, allowed):
+    """Check that a build refuses the changes, naming the parameter, its value and what is allowed"""
+    with pytest.raises(ValueError) as caught:
+        build(**changes)
+    message = str(caught.value)
+    print(f"refused {changes}: {message}")
+    assert parameter in message, message
+    assert f"= {value}" in message, message
+    assert allowed in message, message

@@ -13,6 +13,8 @@ from giesta.export import lg2json, netlist
 from giesta.primitives import ladder
 from giesta.tech.layers import LAYERS
 
+from stand_in import refused as refused_by
+
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
 BUILD = ROOT / "build"
@@ -24,14 +26,9 @@ RHIGH = {"device": "rhigh", "w": 0.5, "l": 4.0, "units": 6, "dummies": 2, "guard
 
 
 def refused(changes, parameter, value, allowed):
-    """Check that the ladder refuses the changes, naming the parameter, its value and what is allowed"""
-    with pytest.raises(ValueError) as caught:
-        ladder.build("ladder", **{**LADDER, **changes}, templates=None, table=None)
-    message = str(caught.value)
-    print(f"refused {changes}: {message}")
-    assert parameter in message, message
-    assert f"= {value}" in message, message
-    assert allowed in message, message
+    """Check that the ladder refuses the changes before it looks up a PCell"""
+    refused_by(lambda **keys: ladder.build("ladder", **{**LADDER, **keys}, templates=None, table=None),
+               changes, parameter, value, allowed)
 
 
 # Refuse each value just past its limits, for both devices

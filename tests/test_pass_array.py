@@ -10,7 +10,7 @@ from giesta.export import lg2json, netlist
 from giesta.primitives import pass_array
 from giesta.primitives.common import new_design
 
-from stand_in import STOP, STOP_TEMPLATES
+from stand_in import STOP, STOP_TEMPLATES, refused as refused_by
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULTS = ROOT / "tests" / "cases" / "primitives.toml"
@@ -42,14 +42,8 @@ def build_pass(**changes):
 
 
 def refused(changes, parameter, value, allowed):
-    """Check that a build refuses the changes, naming the parameter, its value and what is allowed"""
-    with pytest.raises(ValueError) as caught:
-        build_pass(**changes)
-    message = str(caught.value)
-    print(f"refused {changes}: {message}")
-    assert parameter in message, message
-    assert f"= {value}" in message, message
-    assert allowed in message, message
+    """Check that the pass array refuses the changes before it looks up a PCell"""
+    refused_by(build_pass, changes, parameter, value, allowed)
 
 
 # Refuse each value just past its limits

@@ -5,7 +5,7 @@ import pytest
 from giesta.export import lg2json
 from giesta.primitives import dummy_row, guard_ring, mirror, pair
 
-from stand_in import STOP, STOP_TEMPLATES, ChecksPassed
+from stand_in import STOP, STOP_TEMPLATES, ChecksPassed, refused
 
 # Sizes inside every limit, in um, one set a primitive
 RING = {"tap": "ptap", "inner_width": 8.0, "inner_height": 4.0}
@@ -48,16 +48,6 @@ MATCHED_REFUSALS = [
 
 def build_pair(**changes):
     return pair.build("pair", **{**PAIR, **changes}, templates=STOP_TEMPLATES, table=STOP)
-
-
-def refused(build, changes, parameter, value, allowed):
-    """Check that a build refuses the changes, naming the parameter, its value and what is allowed"""
-    with pytest.raises(ValueError) as caught:
-        build(**changes)
-    message = str(caught.value)
-    assert parameter in message, message
-    assert f"= {value}" in message, message
-    assert allowed in message, message
 
 
 # Refuse each guard ring value just past its limits
