@@ -638,6 +638,8 @@ Views
      - giesta/export/assemble.py in KLayout, one top cell with its subcells
    * - build/spice/CELL.spice
      - giesta/export/netlist.py, with no m= on any device
+   * - build/lef/CELL.lef
+     - giesta/export/lef.py, the LEF abstract written from the GDS and the netlist
    * - build/sym/CELL.sym
      - giesta/export/symbol.py, the xschem symbol of the cell
    * - build/report/fallback.rst
