@@ -9,6 +9,11 @@ from giesta.tech.layers import VIAS
 
 LIBRARY = "giesta"
 
+# Gate bar below a MOS row, in nm from the row's active bottom edge
+POLY_BAR = (-470, -150)
+GATE_CONTACT = -320
+GATE_METAL = (-450, -190)
+
 
 @dataclass
 class Primitive:
@@ -107,6 +112,14 @@ def place(design, template, name, params, x, y, transform="R0"):
     instance.xy = np.array([int(x), int(y)])
     design.append(instance)
     return instance
+
+
+def gate_bar(design, templates, gates, base, metal_left, metal_right):
+    """Join a row's gates on a poly bar below it, with a contact on each gate and Metal1 over the contacts."""
+    rect(design, "GatPoly", gates[0][0], base + POLY_BAR[0], gates[-1][2], base + POLY_BAR[1])
+    for left, bottom, right, top in gates:
+        via(design, templates, "ContPoly", (left + right) // 2, base + GATE_CONTACT)
+    rect(design, "Metal1", metal_left, base + GATE_METAL[0], metal_right, base + GATE_METAL[1])
 
 
 def pin_box(instance, pin_name):

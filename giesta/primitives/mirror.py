@@ -1,18 +1,13 @@
 """Current mirror"""
 from giesta.primitives import dummy_row, guard_ring
-from giesta.primitives.common import (Device, Primitive, check_choice, check_range, new_design, pin, pin_box,
-                                      place, rect, via)
+from giesta.primitives.common import (GATE_METAL, POLY_BAR, Device, Primitive, check_choice, check_range, gate_bar,
+                                      new_design, pin, pin_box, place, rect)
 from giesta.tech.grids import routing_grid
 from giesta.tech.layers import PITCH
 from giesta.tech.probe import mos_params
 from giesta.tech.templates import DEVICE_CELLS
 
 RINGS = {"nmos": ("ptap", "none"), "pmos": ("ntap", "none")}
-
-# Gate bar below the row, in nm from the active area's bottom edge
-POLY_BAR = (-470, -150)
-GATE_CONTACT = -320
-GATE_METAL = (-450, -190)
 
 # Space from the dummy combs to the first Metal2 track, and from the
 # device's outermost layer to the guard ring
@@ -85,12 +80,9 @@ def build(name, device, w, l, fingers, multiplier, ratio, dummies, guard_ring_ty
     gates = [pin_box(row, f"G{index}") for index in range(active_fingers)]
 
     # Join the active gates on a poly bar with a contact on each gate
-    rect(design, "GatPoly", gates[0][0], POLY_BAR[0], gates[-1][2], POLY_BAR[1])
-    for left, bottom, right, gate_top in gates:
-        via(design, templates, "ContPoly", (left + right) // 2, GATE_CONTACT)
     gate_left = (gates[0][0] + gates[0][2]) // 2 - 130
     gate_right = (gates[-1][0] + gates[-1][2]) // 2 + 130
-    rect(design, "Metal1", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1])
+    gate_bar(design, templates, gates, 0, gate_left, gate_right)
     pin(design, "IN", "Metal1", gate_left, GATE_METAL[0], gate_right, GATE_METAL[1])
 
     # Tie the input device's drains down to the gate bar

@@ -2,8 +2,8 @@
 from dataclasses import dataclass
 
 from giesta.primitives import dummy_row, guard_ring
-from giesta.primitives.common import (Device, Primitive, check_choice, check_range, nanometres, new_design, pin,
-                                      pin_box, place, rect, via)
+from giesta.primitives.common import (GATE_METAL, Device, Primitive, check_choice, check_range, gate_bar,
+                                      nanometres, new_design, pin, pin_box, place, rect, via)
 from giesta.tech.probe import mos_params
 from giesta.tech.templates import DEVICE_CELLS
 
@@ -13,11 +13,6 @@ RINGS = ("ntap", "none")
 # Column pitch and active width of the kit's pmosHV PCell, in nm
 COLUMN_PITCH_OVER_LENGTH = 380
 ACTIVE_OVERHANG = 300
-
-# Gate bar below each row, in nm from the row's active bottom edge
-POLY_BAR = (-470, -150)
-GATE_CONTACT = -320
-GATE_METAL = (-450, -190)
 
 # Space from one row's active top to the next row's active bottom. It holds
 # the gate end cap, the next gate bar, and keeps the PCells' pSD 320 nm apart
@@ -225,11 +220,8 @@ def build(name, w, l, fingers, columns, rows, guard_ring_type, templates, table)
                  for index in range(fingers)]
 
         # Join the row's gates on a poly bar with a contact on each gate
-        rect(design, "GatPoly", gates[0][0], base + POLY_BAR[0], gates[-1][2], base + POLY_BAR[1])
-        for left, bottom, right, top in gates:
-            via(design, templates, "ContPoly", (left + right) // 2, base + GATE_CONTACT)
         last_gate = (gates[-1][0] + gates[-1][2]) // 2
-        rect(design, "Metal1", SPINE[0], base + GATE_METAL[0], last_gate + 130, base + GATE_METAL[1])
+        gate_bar(design, templates, gates, base, SPINE[0], last_gate + 130)
 
         # Widen every column over the active area
         for index in range(frame.row_fingers + 1):
