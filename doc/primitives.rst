@@ -268,8 +268,8 @@ Sizing the regulator's pass device
 
 The default case pass_ldo is the regulator's pass device. It has 80 fingers
 of 10.6 um at 0.45 um length, in 4 columns and 2 rows, which is 848 um of
-total width, with an n-tap ring. Its area is 1053.5 um2 (signoff's lvs
-figure).
+total width, with an n-tap ring. Its area is 1053.5 um2, signoff's lvs
+figure in the .ci/run of commit ea5a547 on 2026-12-25.
 
 You size the pass device at ss and 125 C with S and B at 1.55 V, G at the
 driver's lowest level of 0.1 V and D at 1.176 V, which is 2 % below the
@@ -413,7 +413,8 @@ carries its current from both sides to its port label in the middle,
      - 0.102
 
 Both sides together give 0.202 ohm, against a strap_ohm of 0.182 ohm on the
-extracted cell at tt and 27 C. ``tests/test_pass_array.py`` repeats this
+extracted cell at tt and 27 C in the run that the pass array testbench's
+table names. ``tests/test_pass_array.py`` repeats this
 count on the GDS that ``make`` builds and fails if the two differ by a factor
 of 2 or more.
 
@@ -1024,10 +1025,12 @@ or above it reads (k + 0.00989) / k x 40 / (40 + 0.00989) - 1, which is
 within 1 %. The test also checks the current against 1.2 V over the 40
 bodies alone (8.09 uA against 8.00 uA simulated).
 
-On the extracted layout each tap reads an error that falls as 1 / k. The
-wiring between the T0 label and unit 1's contacts carries the whole ladder
-current, and about 0.3 ohm there lifts every tap by about 2.5 uV. The
-worst tap is therefore T1.
+On the extracted layout each tap reads an error that falls as 1 / k, and
+the worst tap is T1. The table below gives T1 an error of 0.0083 % of its
+30 mV, which is about 2.5 uV. The wiring between the T0 label and unit 1's
+contacts carries the whole ladder current, and 8 uA gives 2.5 uV across
+about 0.3 ohm. That resistance is inferred from the error in this way, not
+read from the extracted netlist.
 
 .. list-table:: Ladder figures on the extracted layout (signoff run of a scratch configuration with ladder_rppd and the ladder bench alone, --only drc,lvs,pex,spec, commit bd3e904, 2026-12-25)
    :header-rows: 1
