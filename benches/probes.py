@@ -106,7 +106,8 @@ def run_deck(folder, name, text):
         raise ProbeError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise ProbeError(f"{name} did not finish within {TIMEOUT_S} s") from None
-    output = result.stdout + result.stderr
+    # Split progress lines that ngspice ends with a carriage return, so that an error after one starts a line
+    output = (result.stdout + result.stderr).replace("\r", "\n")
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
         tail = "\n".join(output.strip().split("\n")[-5:])

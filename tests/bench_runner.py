@@ -42,7 +42,8 @@ def simulate(folder, title, header, body):
     environment = {**os.environ, "PDK": "ihp-sg13g2"}
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=TIMEOUT, env=environment)
-    output = result.stdout + result.stderr
+    # Split progress lines that ngspice ends with a carriage return, so that an error after one starts a line
+    output = (result.stdout + result.stderr).replace("\r", "\n")
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE):
         figures.setdefault(name, []).append(float(value))

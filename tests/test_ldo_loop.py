@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,10 +15,12 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "ldo.spice"
 AGREEMENT_DEG = 5.0
 
-# Give the models at tt and 27 C, and shunt every node as signoff/ldo.toml does
+# Give the models at tt and 27 C, shunt every node and start each operating
+# point with gmin stepping, as signoff/ldo.toml does
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 HEADER = [f".lib {KIT_MODELS}/cornerMOShv.lib mos_tt", f".lib {KIT_MODELS}/cornerRES.lib res_typ",
-          f".lib {KIT_MODELS}/cornerCAP.lib cap_typ", ".temp 27", ".param vdd = 3.3", ".option rshunt=1e13"]
+          f".lib {KIT_MODELS}/cornerCAP.lib cap_typ", ".temp 27", ".param vdd = 3.3",
+          ".option rshunt=1e13 noopiter"]
 
 
 def regulator_netlist_file():
@@ -83,14 +86,15 @@ def test_probes_at_vsense_and_at_the_pass_gate_agree(tmp_path):
         assert at_gate[load].unity_gain_hz == pytest.approx(at_sense[load].unity_gain_hz, rel=0.1), load
 
 
-def test_probe_that_skips_a_path_from_vout_disagrees(tmp_path):
-    """Adds 3 pF from VOUT into D, a path that the VSENSE probe cannot cut, and the probes must part by more than 5 deg."""
-    text = with_lines(regulator_netlist(), ["cbypass VOUT D 3p"])
+@pytest.mark.parametrize("node", ["G", "Q"])
+def test_probe_that_skips_a_path_from_vout_disagrees(tmp_path, node):
+    """Adds 2 pF from VOUT into G or Q, a path that the VSENSE probe cannot cut, and the probes must part by more than 5 deg."""
+    text = with_lines(regulator_netlist(), [f"cbypass VOUT {node} 2p"])
     netlist = tmp_path / "bypass.spice"
     netlist.write_text(text)
     at_sense, at_gate = probes.probe(tmp_path, header_file(tmp_path), netlist)
     differences = [abs(at_sense[load].phase_margin_deg - at_gate[load].phase_margin_deg) for load in probes.LOADS]
-    print("differences with a capacitor from VOUT to D:", ", ".join(f"{value:.1f} deg" for value in differences))
+    print(f"differences with a capacitor from VOUT to {node}:", ", ".join(f"{value:.1f} deg" for value in differences))
     assert max(differences) > AGREEMENT_DEG
 
 
@@ -111,35 +115,60 @@ def test_probes_bench_with_a_garbled_netlist_is_void(monkeypatch, tmp_path, caps
     assert "void" in capsys.readouterr().err
 
 
-def forced_points(folder, currents_na, load="0"):
-    """Return (V(D), VOUT) with each DC current in nA forced into the compensation capacitor's inner node D."""
-    text = with_lines(regulator_netlist(), ["iforce_d 0 D dc 0"])
-    if not re.search(r"^x\S+ D VSENSE cap_ldo_cc\s*$", text, re.M | re.I):
-        pytest.fail("the ldo subcircuit has no cap_ldo_cc from D to VSENSE; the forced node would not be Cc's")
+def test_error_after_a_progress_line_voids_a_probe_run(monkeypatch, tmp_path):
+    """ngspice ends its progress lines with a carriage return, and an error may follow one on the same line."""
+    def finished(*arguments, **options):
+        return subprocess.CompletedProcess(arguments, 0, stdout="Reference value :  1.0e+01\rError: no convergence\n",
+                                           stderr="")
+    monkeypatch.setattr(probes.subprocess, "run", finished)
+    with pytest.raises(probes.ProbeError, match="failed"):
+        probes.run_deck(tmp_path, "sense.sp", "* empty deck\n.end\n")
+
+
+# Compensation capacitor that each forced node carries, as its instance line reads
+FORCED_CAPACITORS = {"G": "cap_ldo_cm", "Q": "cap_ldo_cs"}
+
+
+def forced_points(folder, node, currents_ua, load="0"):
+    """Return (V(node), VOUT) with each DC current in uA forced into the node, with the loop closed."""
+    text = with_lines(regulator_netlist(), [f"iforce 0 {node} dc 0"])
+    capacitor = FORCED_CAPACITORS[node]
+    if not re.search(rf"^x\S+ {node} VSENSE {capacitor}\s*$", text, re.M | re.I):
+        pytest.fail(f"the ldo subcircuit has no {capacitor} from {node} to VSENSE; the forced node would not be its")
     (folder / "ldo_forced.spice").write_text(text)
     body = ["vsupply vin 0 2.7", "vref vref 0 0.6", "xldo vin 0 vref vout vout ldo", f"iload vout 0 dc {load}",
-            ".control"]
-    for current in currents_na:
-        body += [f"alter @i.xldo.iforce_d[dc] = {current}n", "op",
-                 "let node = v(xldo.d)", "let out = v(vout)", f"echo \"forced {current}\"",
-                 "echo \"node_v = $&node\"", "echo \"vout_v = $&out\""]
+            ".control", "set numdgt = 12"]
+
+    # Print with print, not echo, which gives only 6 digits and would hide the motion of Q
+    for current in currents_ua:
+        body += [f"alter @i.xldo.iforce[dc] = {current}u", "op",
+                 f"let node_v = v(xldo.{node.lower()})", "let vout_v = v(vout)", f"echo \"forced {current}\"",
+                 "print node_v", "print vout_v"]
     body += [".endc"]
-    run = simulate(folder, "regulator with a current forced into D", HEADER + [".include ldo_forced.spice"], body)
+    run = simulate(folder, f"regulator with a current forced into {node}", HEADER + [".include ldo_forced.spice"], body)
     assert not run.failed, run.output[-3000:]
     nodes, outputs = run.figures.get("node_v", []), run.figures.get("vout_v", [])
-    assert len(nodes) == len(outputs) == len(currents_na), run.output[-2000:]
+    assert len(nodes) == len(outputs) == len(currents_ua), run.output[-2000:]
     return list(zip(nodes, outputs))
 
 
+@pytest.mark.parametrize("node", ["G", "Q"])
 @pytest.mark.parametrize("load", ["0", "10m"])
-def test_forcing_the_capacitor_node_up_moves_vout_down(tmp_path, load):
-    """Cc must see an inverting path to VOUT, or it acts as a negative capacitance."""
-    down, rest, up = forced_points(tmp_path, [-20, 0, 20], load)
-    print(f"load {load}: D {down[0]:.6f} / {rest[0]:.6f} / {up[0]:.6f} V, "
-          f"VOUT {down[1]:.6f} / {rest[1]:.6f} / {up[1]:.6f} V for -20 / 0 / +20 nA into D")
+def test_forcing_a_capacitor_node_up_moves_vout_down(tmp_path, node, load):
+    """Cm and Cs must each bridge an inverting path from their node to VOUT, or they act as negative capacitances."""
+    down, rest, up = forced_points(tmp_path, node, [-1, 0, 1], load)
+    print(f"load {load}: {node} {down[0]:.9f} / {rest[0]:.9f} / {up[0]:.9f} V, "
+          f"VOUT {down[1]:.9f} / {rest[1]:.9f} / {up[1]:.9f} V for -1 / 0 / +1 uA into {node}")
     assert down[0] < rest[0] < up[0]
     assert down[1] > rest[1] > up[1]
-    assert rest[1] - up[1] > 1e-4
+    assert rest[1] - up[1] > 1e-6
+
+
+def test_forced_node_without_its_capacitor_fails(monkeypatch, tmp_path):
+    text = regulator_netlist().replace("VSENSE cap_ldo_cs", "VOUT cap_ldo_cs")
+    monkeypatch.setattr(sys.modules[__name__], "regulator_netlist", lambda: text)
+    with pytest.raises(pytest.fail.Exception, match="no cap_ldo_cs from Q to VSENSE"):
+        forced_points(tmp_path, "Q", [0])
 
 
 def test_missing_netlist_fails(monkeypatch, tmp_path):

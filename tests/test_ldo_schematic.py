@@ -26,13 +26,18 @@ IDEAL = "VIEFGHBRCL"
 LADDER_TAPS = {0: "GND", 20: "FB", 40: "VSENSE"}
 INSTANCES = {
     "xcore": ("bias_core", ["VIN", "GND", "PB", "NB", "NCORE"]),
-    "xpair": ("pair_p", ["VREF", "FB", "Y", "X", "tail", "tail"]),
+    "xpair": ("pair_p", ["VREF", "FB", "Y", "V1", "tail", "tail"]),
     "xpass": ("pass_ldo", ["G", "VIN", "VOUT", "VIN"]),
     "xlad": ("ladder_rppd", [LADDER_TAPS.get(tap) for tap in range(41)] + ["GND"]),
-    "xc1": ("cap_ldo_pole", ["V1", "V1R"]),
-    "xcc": ("cap_ldo_cc", ["D", "VSENSE"]),
+    "xc1": ("cap_ldo_pole", ["V1", "GND"]),
+    "xcm": ("cap_ldo_cm", ["G", "VSENSE"]),
+    "xcs": ("cap_ldo_cs", ["Q", "VSENSE"]),
     "xco": ("cap_ldo_out", ["VOUT", "GND"]),
 }
+
+# Instances that may reach VOUT. Every other path from the output starts at
+# VSENSE, so that the loop probe between VOUT and VSENSE cuts it.
+ON_VOUT = ("xpass", "xco", "xclamp")
 
 # Nets left open on purpose besides the ladder's taps
 OPEN_NETS = ("NCORE",)
@@ -162,6 +167,11 @@ def problems(text):
         count = sum(nodes_and_model(words)[1] == cell for words in top.elements)
         if count > 1:
             found.append(f"the regulator holds {count} instances of {cell}, not one")
+
+    # Refuse a path from VOUT that bypasses VSENSE
+    for words in top.elements:
+        if "VOUT" in nodes_and_model(words)[0] and words[0].lower() not in ON_VOUT:
+            found.append(f"{words[0]} reaches VOUT, where only {', '.join(ON_VOUT)} may: {' '.join(words)}")
     return found
 
 
@@ -213,18 +223,20 @@ GOOD = f"""* hand-made regulator
 .subckt ldo VIN GND VREF VOUT VSENSE
 xcore VIN GND PB NB NCORE bias_core
 xt0 tail PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
-xpair VREF FB Y X tail tail pair_p
-xm3 Y D GND GND sg13_hv_nmos w=40u l=4u ng=4
-xm4 X D GND GND sg13_hv_nmos w=40u l=4u ng=4
-xc1 V1 V1R cap_ldo_pole
-xr1 V1R GND GND rppd w=1u l=9u b=0
-xmd G V1 GND GND sg13_hv_nmos w=20u l=1.5u ng=2
-xsfs0 H NB GND GND sg13_hv_nmos w=1u l=4u ng=1
-xmu G H VIN VIN sg13_hv_pmos w=4u l=2u ng=1
+xpair VREF FB Y V1 tail tail pair_p
+xm3 Y Y GND GND sg13_hv_nmos w=40u l=4u ng=4
+xm4 V1 Y GND GND sg13_hv_nmos w=40u l=4u ng=4
+xc1 V1 GND cap_ldo_pole
+xmc Q V1 VSENSE VSENSE sg13_hv_pmos w=20u l=1u ng=2
+xsink Q NB GND GND sg13_hv_nmos w=8u l=4u ng=2
+xcas G NB Q GND sg13_hv_nmos w=20u l=1u ng=2
+xsrc G PB VIN VIN sg13_hv_pmos w=8u l=4u ng=2
+xclamp Q VSENSE VOUT VOUT sg13_hv_pmos w=10u l=1u ng=1
 xpass G VIN VOUT VIN pass_ldo
 xlad {LADDER_NETS}
 + ladder_rppd
-xcc D VSENSE cap_ldo_cc
+xcm G VSENSE cap_ldo_cm
+xcs Q VSENSE cap_ldo_cs
 xco VOUT GND cap_ldo_out
 .ends
 .subckt bias_core VIN GND PB NB NC
@@ -242,9 +254,12 @@ XM0_0 D G S B sg13_hv_pmos w=106u l=0.45u ng=10
 .subckt ladder_rppd {" ".join(f"T{tap}" for tap in range(41))} B
 XR1 T0 T1 B rppd w=1.2u l=17.2u b=0
 .ends ladder_rppd
-.subckt cap_ldo_cc TOP BOT
-XC1 TOP BOT cap_cmim w=22.3u l=22.3u
-.ends cap_ldo_cc
+.subckt cap_ldo_cm TOP BOT
+XC1 TOP BOT cap_cmim w=25.8u l=25.8u
+.ends cap_ldo_cm
+.subckt cap_ldo_cs TOP BOT
+XC1 TOP BOT cap_cmim w=31.6u l=31.6u
+.ends cap_ldo_cs
 .subckt cap_ldo_out TOP BOT
 XC1 TOP BOT cap_cmim w=25.4u l=25.4u
 .ends cap_ldo_out
@@ -263,33 +278,36 @@ def test_hand_made_regulator_passes():
 @pytest.mark.parametrize("text, named", [
     (swapped(".subckt ldo VIN GND VREF VOUT VSENSE", ".subckt ldo GND VIN VREF VOUT VSENSE"),
      ".subckt ldo GND VIN VREF VOUT VSENSE is not"),
-    (swapped("xr1 V1R GND GND rppd w=1u l=9u b=0", "r1 V1R GND 2k"), "ideal element in ldo: r1 V1R GND 2k"),
+    (swapped("xc1 V1 GND cap_ldo_pole", "xc1 V1 GND cap_ldo_pole\nr1 V1 GND 2k"), "ideal element in ldo: r1 V1 GND 2k"),
     (swapped("xpb PB PB VIN VIN", "iref PB GND 1u\nxpb PB PB VIN VIN"), "ideal element in bias_core: iref"),
-    (swapped("XC1 TOP BOT cap_cmim w=22.3u l=22.3u", "C1 TOP BOT 3p"), "ideal element in cap_ldo_cc: C1"),
+    (swapped("XC1 TOP BOT cap_cmim w=25.8u l=25.8u", "C1 TOP BOT 2p"), "ideal element in cap_ldo_cm: C1"),
     (swapped("xt0 tail PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1", "xt0 tail PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1 m=1"),
      "instance with m= in ldo: xt0"),
     (swapped("xpass G VIN VOUT VIN pass_ldo", "xpass G VIN VOUT VIN pass_ldo m=2"), "instance with m= in ldo: xpass"),
     (swapped("XM0_0 D G S B sg13_hv_pmos w=106u l=0.45u ng=10", "XM0_0 D G S B sg13_hv_pmos w=106u l=0.45u ng=10 M=2"),
      "instance with m= in pass_ldo"),
-    (swapped("xpair VREF FB Y X tail tail pair_p", "xpair FB VREF Y X tail tail pair_p"),
+    (swapped("xpair VREF FB Y V1 tail tail pair_p", "xpair FB VREF Y V1 tail tail pair_p"),
      "xpair port 1 of pair_p is on FB, not VREF"),
-    (swapped("xcc D VSENSE cap_ldo_cc", "xcc D VOUT cap_ldo_cc"), "xcc port 2 of cap_ldo_cc is on VOUT, not VSENSE"),
+    (swapped("xcm G VSENSE cap_ldo_cm", "xcm G VOUT cap_ldo_cm"), "xcm port 2 of cap_ldo_cm is on VOUT, not VSENSE"),
+    (swapped("xcs Q VSENSE cap_ldo_cs", "xcs Q VOUT cap_ldo_cs"), "xcs reaches VOUT, where only"),
+    (swapped("xmc Q V1 VSENSE VSENSE", "xmc Q V1 VOUT VOUT"), "xmc reaches VOUT, where only"),
     (swapped("xco VOUT GND cap_ldo_out\n", ""), "the regulator has no instance xco of cap_ldo_out"),
-    (swapped("xc1 V1 V1R cap_ldo_pole", "xc1 V1 V1R cap_ldo_cc"), "xc1 is an instance of cap_ldo_cc, not cap_ldo_pole"),
+    (swapped("xc1 V1 GND cap_ldo_pole", "xc1 V1 GND cap_ldo_cs"), "xc1 is an instance of cap_ldo_cs, not cap_ldo_pole"),
     (swapped("xco VOUT GND cap_ldo_out", "xco VOUT GND cap_ldo_out\nxco2 VOUT GND cap_ldo_out"),
      "the regulator holds 2 instances of cap_ldo_out, not one"),
     (swapped("net21 ", "FB "), "xlad port 22 of ladder_rppd is meant to be open, but FB appears"),
     (swapped("net21 ", "net22 "), "xlad port 22 of ladder_rppd is meant to be open, but net22 appears 2 times"),
     (swapped("xt0 tail PB VIN VIN", "xt0 tail PBB VIN VIN"), "net PBB reaches one pin only"),
     (swapped(".subckt pass_ldo G S D B", ".subckt pass_ldo G S D"), "4 nodes for the 3 ports of pass_ldo"),
-    (swapped(".subckt cap_ldo_cc TOP BOT\nXC1 TOP BOT cap_cmim w=22.3u l=22.3u\n.ends cap_ldo_cc\n", ""),
-     "cap_ldo_cc is neither a subcircuit of the netlist nor a kit device"),
+    (swapped(".subckt cap_ldo_cs TOP BOT\nXC1 TOP BOT cap_cmim w=31.6u l=31.6u\n.ends cap_ldo_cs\n", ""),
+     "cap_ldo_cs is neither a subcircuit of the netlist nor a kit device"),
     (swapped(".ends pair_p", ""), "the netlist is garbled: line"),
     (swapped(".subckt ldo VIN", "**.subckt ldo VIN"), "the netlist is garbled"),
     ("\x00\x17garbled\n.ends\n", "the netlist is garbled"),
     ("", "the netlist has no .subckt ldo"),
 ], ids=["pin_order", "plain_resistor", "current_source_in_core", "plain_capacitor_in_primitive", "m_on_kit_device",
-        "m_on_primitive", "m_inside_primitive", "pair_inputs_swapped", "cc_on_vout", "missing_output_cap",
+        "m_on_primitive", "m_inside_primitive", "pair_inputs_swapped", "cm_on_vout", "cs_on_vout",
+        "control_device_on_vout", "missing_output_cap",
         "wrong_cap_cell", "repeated_cap", "open_tap_on_feedback", "open_taps_shared", "mistyped_net", "port_count",
         "missing_definition", "missing_ends", "commented_top", "binary", "empty"])
 def test_each_fault_is_named(text, named):

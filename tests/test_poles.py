@@ -1,8 +1,10 @@
 """Pole-zero analysis of the regulator's loop"""
 
+import cmath
 import math
 from pathlib import Path
 
+import numpy
 import pytest
 
 from giesta.study import poles
@@ -79,45 +81,160 @@ def test_tap_outside_the_ladder_fails():
         poles.tap_response([1e3, 1e3], [0, 0], 2, 1e-12)
 
 
-def hand_loop():
-    """Return a loop whose poles and zeros lie far apart, so that each has a closed form."""
-    return poles.Loop(
-        beta=0.5, tap_time=1e-9, pair_transconductance=10e-6, pair_direct_capacitance=0,
-        pair_mirrored_capacitance=0, mirror_ratio=1.0, mirror_drain_gate=10e-15, diode_conductance=1e-3,
-        diode_capacitance=1e-12, compensation_capacitance=4e-12, cascode_conductance=1e-4,
-        cascode_capacitance=2e-13, first_conductance=1e-9, first_capacitance=1e-13, pole_capacitance=1e-11,
-        pole_resistance=1e3, driver_transconductance=1e-3, driver_drain_gate=1e-15, gate_conductance=1e-3,
-        gate_capacitance=1e-12, pass_transconductance=1e-2, gate_to_drain=1e-18, drain_to_gate=1e-18,
-        output_conductance=1e-4, output_capacitance=5e-11)
+def hand_loop(**changes):
+    """Return a loop whose poles and zeros lie far apart, so that each has a closed form.
+
+    VOUT's own conductance of 1 S swamps VSENSE's input admittance, and the
+    cascode carries all of Q's conductance, so that VBC's pole and the
+    cascode's zero meet.
+    """
+    values = dict(
+        beta=0.5, tap_time=1e-14, pair_transconductance=1e-8, diode_conductance=1e-5, diode_capacitance=1e-14,
+        mirror_transconductance=1e-5, mirror_drain_gate=1e-16, first_conductance=1e-10, first_capacitance=0,
+        pole_capacitance=1e-11, control_transconductance=1e-6, control_conductance=0, fold_conductance=1e-1,
+        fold_capacitance=1e-14, shunt_capacitance=1e-12, cascode_transconductance=1e-1, cascode_transfer=1e-1,
+        cascode_gate_source=1e-13, cascode_source_gate=1e-13, bias_conductance=1.5e-5, bias_capacitance=2e-13,
+        gate_conductance=2e-9, gate_capacitance=1.9e-12, miller_capacitance=1e-13, pass_transconductance=1e-2,
+        gate_to_drain=1e-16, drain_to_gate=1.01e-16, output_conductance=1.0, output_capacitance=1e-5,
+        sense_conductance=1e-5)
+    values.update(changes)
+    return poles.Loop(**values)
 
 
 def test_factors_against_a_hand_calculation():
-    gain, found = poles.factors(hand_loop())
+    loop = hand_loop()
+    gain, found = poles.factors(loop)
     roots = {factor.name: factor.root for factor in found}
     for factor in found:
         print(f"{factor.name}: {factor.root.real:.5g} rad/s")
 
-    # Take T(0) = beta gm1 R1 gm_d R_G gm_pass R_O = 0.5 x 20 uS x 1 Gohm x 1 x 100
-    assert gain == pytest.approx(1e6, rel=1e-12)
+    # Take T(0) = gm_pass (g_c / g_Q) I / (g_G (g_O + g_ladder + I)), with I = gm_c (1 + A) into VSENSE
+    outer_gain = 0.5 * 1e-8 * 2 / 1e-10
+    sense = 1e-6 * (1 + outer_gain)
+    assert outer_gain == pytest.approx(100)
+    assert gain == pytest.approx(1e-2 * (1e-1 / 1e-1) * sense / (2e-9 * (1 + 1e-5 + sense)), rel=1e-12)
 
-    # Take the Cc zero gm1 beta / (Cc + gm1 beta / (2 p_D)), p_D = gm3 / (Cc + C_D) = 2e8 rad/s
-    assert roots["Cc-path zero"].real == pytest.approx(-10e-6 / (4e-12 + 10e-6 / 4e8), rel=0.01)
-    assert roots["zero where the Cc path passes the tap pole"].real == pytest.approx(-1e9, rel=0.01)
-    assert roots["right-half-plane zero of the mirror's Cdg"].real == pytest.approx(1e-3 / 10e-15, rel=0.02)
-    assert roots["tap pole at FB (single-pole fit)"].real == pytest.approx(-1e9)
-    assert roots["cascode pole at X"].real == pytest.approx(-5e8)
+    # Take V1, G and VOUT over their own capacitances, G's with Cm
+    assert roots["pole at V1"].real == pytest.approx(-1e-10 / 1e-11, rel=0.01)
+    assert roots["pole at G"].real == pytest.approx(-2e-9 / 2e-12, rel=0.01)
+    assert roots["pole at VOUT"].real == pytest.approx(-1.0 / 1e-5, rel=0.01)
+    assert roots["mirror pole at Y"].real == pytest.approx(-1e9, rel=0.01)
+    assert roots["tap pole at FB (single-pole fit)"].real == pytest.approx(-1e14, rel=0.01)
 
-    # Take V1's poles g1 / (C1 + Cp) and (C1 + Cp) / (R C1 Cp), and its zero 1 / (R C1)
-    assert roots["dominant pole at V1"].real == pytest.approx(-1e-9 / 1.01e-11, rel=1e-3)
-    assert roots["upper pole at V1"].real == pytest.approx(-1.01e-11 / (1e3 * 1e-11 * 1e-13), rel=1e-3)
-    assert roots["zero of xc1 and xr1"].real == pytest.approx(-1e8)
+    # Take VBC over C_VBC less the Cgs that Q bootstraps as the cascode's source, and Q over C_Q + Cs
+    assert roots["pole at VBC, the cascode's gate"].real == pytest.approx(-1.5e-5 / (2e-13 - 1e-13), rel=0.01)
+    assert roots["pole at Q"].real == pytest.approx(-1e-1 * (2e-13 - 1e-13) / (1.01e-12 * 2e-13 - 1e-13 * 1e-13),
+                                                    rel=0.01)
 
-    # Take VOUT over C_O + Cc, D over C_D + Cc in series with C_O, and G over C_G
-    assert roots["output pole at VOUT"].real == pytest.approx(-1e-4 / 54e-12, rel=0.02)
-    assert roots["diode pole at D"].real == pytest.approx(-1e-3 / (1e-12 + 4e-12 * 50 / 54), rel=0.02)
-    assert roots["gate pole at G"].real == pytest.approx(-1e9, rel=1e-6)
-    assert roots["right-half-plane zero of the driver's Cdg"].real == pytest.approx(1e12)
-    assert roots["right-half-plane zero of the pass devices' Cdg"].real == pytest.approx(1e16)
+    # Take the outer loop's zero (g1 + beta gm1 / 2 (1 + gm4 / gm3)) / C1, and gm_c / (Cs + Cm)
+    assert roots["zero where the local path takes over from the outer loop"].real == pytest.approx(
+        -(1e-10 + 1e-8) / 1e-11, rel=0.01)
+    assert roots["zero of Cs and Cm"].real == pytest.approx(-1e-6 / 1.1e-12, rel=0.01)
+
+    # Take the cascode's zero at VBC's pole, and the zero where Cm's current passes the Cs path's above Q's pole
+    assert roots["first zero where Cm bypasses Q and VBC"].real == pytest.approx(-1.5e-5 / 1e-13, rel=0.01)
+    assert roots["second zero where Cm bypasses Q and VBC"].real == pytest.approx(
+        -1e-1 * 1e-13 * 1.1e-12 / (1e-13 * (1.01e-12 * 2e-13 - 1e-13 * 1e-13)), rel=0.01)
+    assert roots["zero beside the mirror pole"].real == pytest.approx(-1e9, rel=0.01)
+    assert roots["zero beside the tap pole"].real == pytest.approx(-1e14, rel=0.01)
+    assert roots["zero of the pass devices' gm and Cdg - Cgd"].real == pytest.approx(1e-2 / 1e-18, rel=0.01)
+    assert all(abs(root.imag) < 1e-6 * abs(root) for root in roots.values())
+
+
+def regulator_like_loop():
+    """Return a loop of round figures near the regulator's at no load, where VSENSE's input admittance counts."""
+    return poles.Loop(
+        beta=0.5, tap_time=5.2e-9, pair_transconductance=9e-6, diode_conductance=21e-6, diode_capacitance=585e-15,
+        mirror_transconductance=21e-6, mirror_drain_gate=75e-15, first_conductance=55e-9, first_capacitance=90e-15,
+        pole_capacitance=9e-12, control_transconductance=66e-6, control_conductance=80e-9, fold_conductance=280e-6,
+        fold_capacitance=98e-15, shunt_capacitance=6e-12, cascode_transconductance=220e-6, cascode_transfer=278e-6,
+        cascode_gate_source=47e-15, cascode_source_gate=43e-15, bias_conductance=3.8e-6, bias_capacitance=87e-15,
+        gate_conductance=160e-9, gate_capacitance=0.9e-12, miller_capacitance=2e-12, pass_transconductance=334e-6,
+        gate_to_drain=142e-15, drain_to_gate=177e-15, output_conductance=1.5e-6, output_capacitance=42e-12,
+        sense_conductance=6.7e-6)
+
+
+def nodal_loop_gain(loop, frequency):
+    """Return the probe's T = (Y_OS - Y_SO) / (Y_OO + Y_SS + 2 Y_SO) from a nodal solve of the loop's circuit.
+
+    Each row sums the currents that leave one node through the elements
+    beside it. The tap is its single-pole fit, (1 + s tau) FB = beta VSENSE.
+    """
+    s = 2j * math.pi * frequency
+    nodes = ["fb", "y", "v1", "q", "vbc", "g", "vout", "vsense"]
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = numpy.zeros((len(nodes), len(nodes)), dtype=complex)
+
+    def stamp(row, column, value):
+        matrix[index[row], index[column]] += value
+
+    def between(first, second, admittance):
+        for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
+            stamp(row, column, sign * admittance)
+
+    # Stamp the tap, the pair, the mirror and V1
+    stamp("fb", "fb", 1 + s * loop.tap_time)
+    stamp("fb", "vsense", -loop.beta)
+    stamp("v1", "fb", loop.pair_transconductance)
+    stamp("y", "fb", -loop.pair_transconductance)
+    stamp("y", "y", loop.diode_conductance + s * loop.diode_capacitance)
+    stamp("v1", "y", loop.mirror_transconductance - s * loop.mirror_drain_gate)
+    stamp("v1", "v1", loop.first_conductance + s * (loop.first_capacitance + loop.pole_capacitance))
+
+    # Stamp xmc from VSENSE to Q, Cs, Q's own sink and the cascode with its gate VBC
+    for row, sign in (("vsense", 1), ("q", -1)):
+        stamp(row, "vsense", sign * (loop.control_transconductance + loop.control_conductance))
+        stamp(row, "v1", -sign * loop.control_transconductance)
+        stamp(row, "q", -sign * loop.control_conductance)
+    between("q", "vsense", s * loop.shunt_capacitance)
+    stamp("q", "q", loop.fold_conductance - loop.cascode_transfer - loop.control_conductance
+          + s * loop.fold_capacitance)
+    for row, sign in (("g", 1), ("q", -1)):
+        stamp(row, "vbc", sign * loop.cascode_transconductance)
+        stamp(row, "q", -sign * loop.cascode_transfer)
+    stamp("q", "vbc", -s * loop.cascode_source_gate)
+    stamp("vbc", "q", -s * loop.cascode_gate_source)
+    stamp("vbc", "vbc", loop.bias_conductance + s * loop.bias_capacitance)
+
+    # Stamp G, Cm, the pass devices, VOUT and the ladder at VSENSE
+    stamp("g", "g", loop.gate_conductance + s * loop.gate_capacitance)
+    between("g", "vsense", s * loop.miller_capacitance)
+    stamp("g", "vout", -s * loop.gate_to_drain)
+    stamp("vout", "g", loop.pass_transconductance - s * loop.drain_to_gate)
+    stamp("vout", "vout", loop.output_conductance + s * loop.output_capacitance)
+    stamp("vsense", "vsense", loop.sense_conductance)
+
+    # Drive VOUT, then VSENSE, and read the currents into the circuit at both
+    inner = [index[node] for node in nodes[:-2]]
+    admittances = {}
+    for driven in ("vout", "vsense"):
+        voltages = numpy.zeros(len(nodes), dtype=complex)
+        voltages[index[driven]] = 1
+        voltages[inner] = numpy.linalg.solve(matrix[numpy.ix_(inner, inner)], -matrix[inner] @ voltages)
+        currents = matrix @ voltages
+        admittances[driven] = (currents[index["vout"]], currents[index["vsense"]])
+    (y_oo, y_so), (y_os, y_ss) = admittances["vout"], admittances["vsense"]
+    return (y_os - y_so) / (y_oo + y_ss + 2 * y_so)
+
+
+@pytest.mark.parametrize("frequency", [10.0, 1e4, 3e5, 3e6, 3e7, 1e9])
+def test_factored_loop_gain_matches_a_nodal_solve(frequency):
+    loop = regulator_like_loop()
+    gain, found = poles.factors(loop)
+    factored = poles.loop_gain(gain, found, frequency)
+    nodal = nodal_loop_gain(loop, frequency)
+    print(f"{frequency:.3g} Hz: factored {abs(factored):.6g} at {math.degrees(cmath.phase(factored)):.3f} deg, "
+          f"nodal {abs(nodal):.6g} at {math.degrees(cmath.phase(nodal)):.3f} deg")
+    assert abs(factored - nodal) <= 1e-6 * abs(nodal)
+
+
+def test_reciprocal_pass_capacitance_leaves_no_zero():
+    """Checks that a Cdg equal to Cgd, which bridges VOUT and G both ways, drops out of the loop gain."""
+    _, found = poles.factors(hand_loop(drain_to_gate=1e-16))
+    names = [factor.name for factor in found]
+    print(len(names), "factors")
+    assert "zero of the pass devices' gm and Cdg - Cgd" not in names
+    assert len(names) == 13
 
 
 def test_two_pole_margins_against_a_hand_calculation():
@@ -162,27 +279,27 @@ def test_loop_gain_without_a_crossing_fails(gain, found):
         poles.predict(gain, found)
 
 
-SECTIONS = {"load 0": ["v(vout)", "@n.xldo.xmd.nsg13_hv_nmos[gm]"], "units": ["unit_capacitance_0"]}
-GOOD_OUTPUT = "\n".join(["Circuit: * deck", "poles load 0", "v(vout) = 1.199992e+00",
-                         "@n.xldo.xmd.nsg13_hv_nmos[gm] = 1.668420e-04", "poles units",
+SECTIONS = {"load 0": ["v(vout)", "@n.xldo.xmc.nsg13_hv_pmos[gm]"], "units": ["unit_capacitance_0"]}
+GOOD_OUTPUT = "\n".join(["Circuit: * deck", "poles load 0", "v(vout) = 1.200600e+00",
+                         "@n.xldo.xmc.nsg13_hv_pmos[gm] = 6.566100e-05", "poles units",
                          "unit_capacitance_0 = 2.92e-15", ""])
 
 
 def test_parser_reads_each_section():
     found = poles.parse_output(GOOD_OUTPUT, SECTIONS)
     print(found)
-    assert found["load 0"]["@n.xldo.xmd.nsg13_hv_nmos[gm]"] == pytest.approx(1.66842e-4)
+    assert found["load 0"]["@n.xldo.xmc.nsg13_hv_pmos[gm]"] == pytest.approx(6.5661e-5)
     assert found["units"]["unit_capacitance_0"] == pytest.approx(2.92e-15)
 
 
 @pytest.mark.parametrize("output", [
     "",
-    GOOD_OUTPUT.replace("1.668420e-04", "1.66.8e-04"),
-    GOOD_OUTPUT.replace("1.668420e-04", "nan"),
-    GOOD_OUTPUT.replace("@n.xldo.xmd.nsg13_hv_nmos[gm] = 1.668420e-04\n", ""),
+    GOOD_OUTPUT.replace("6.566100e-05", "6.56.6e-05"),
+    GOOD_OUTPUT.replace("6.566100e-05", "nan"),
+    GOOD_OUTPUT.replace("@n.xldo.xmc.nsg13_hv_pmos[gm] = 6.566100e-05\n", ""),
     GOOD_OUTPUT.replace("poles units\n", ""),
     GOOD_OUTPUT + "poles load 0\n",
-    GOOD_OUTPUT.replace("v(vout) = 1.199992e+00", "v(vout) = 1.199992e+00\nv(vout) = 1.2"),
+    GOOD_OUTPUT.replace("v(vout) = 1.200600e+00", "v(vout) = 1.200600e+00\nv(vout) = 1.2"),
 ], ids=["empty", "garbled", "nan", "missing figure", "missing section", "section twice", "figure twice"])
 def test_parser_refuses_a_garbled_or_missing_output(output):
     with pytest.raises(poles.StudyError) as error:
@@ -195,16 +312,23 @@ def test_reading_plan_of_the_regulator():
     counts = {role: len(paths) for role, paths in {**plan["mos"], **plan["capacitors"]}.items()}
     print("devices and MIM units by role:", counts, "ladder units", len(plan["resistors"]["ladder"]),
           "tap", plan["tap"])
-    assert counts["pass"] == 8 and counts["xu2"] == 3
-    assert (counts["xc1"], counts["xcc"], counts["xco"]) == (20, 5, 36)
+    assert counts["pass"] == 8
+    assert all(counts[name] == 1 for name in (*poles.DEVICES, "xma", "xmb"))
+    assert (counts["xc1"], counts["xcm"], counts["xcs"], counts["xco"]) == (6, 2, 4, 35)
     assert len(plan["resistors"]["ladder"]) == 40 and plan["tap"] == 20
     assert plan["mos"]["xmb"] == ["n.xldo.xpair.xmb.nsg13_hv_pmos"]
+    assert plan["mos"]["xcas"] == ["n.xldo.xcas.nsg13_hv_nmos"]
 
 
-@pytest.mark.parametrize("old, new", [("xcc D VSENSE cap_ldo_cc", "xcc D VOUT cap_ldo_cc"),
-                                      ("xmd G V1 GND GND", "xmd G X GND GND"),
+@pytest.mark.parametrize("old, new", [("xcm G VSENSE cap_ldo_cm", "xcm G VOUT cap_ldo_cm"),
+                                      ("xcs Q VSENSE cap_ldo_cs", "xcs G VSENSE cap_ldo_cs"),
+                                      ("xmc Q V1 VSENSE VSENSE", "xmc Q V1 VOUT VOUT"),
+                                      ("xcas G VBC Q GND", "xcas G NB Q GND"),
                                       ("XR21 T20 T21 B rppd", "XR21 T20 T21X B rppd"),
-                                      ("XM1_3 D G S B sg13_hv_pmos", "XM1_3 D G S B sg13_hv_nmos")])
+                                      ("XM1_3 D G S B sg13_hv_pmos", "XM1_3 D G S B sg13_hv_nmos"),
+                                      ("xco VOUT GND cap_ldo_out", "xco VOUT GND cap_ldo_out\nxcx G GND cap_ldo_cm")],
+                         ids=["Cm on VOUT", "Cs on G", "control device on VOUT", "cascode gate on NB",
+                              "broken ladder", "NMOS pass finger", "added capacitor"])
 def test_reading_plan_refuses_a_changed_loop(old, new):
     text = regulator_netlist().read_text()
     assert old in text

@@ -37,26 +37,36 @@ TERMINALS = "dgsb"
 MOS_FIGURES = ("ids", "gm", "gmb", "gds", *(f"c{x}{y}" for x in TERMINALS for y in TERMINALS),
                "cgsol", "cgdol", "cjs", "cjd")
 
-# Nets of the first pins and the cell of each instance of the ldo subcircuit that the model reads
+# Node voltages that the operating point prints, by node
+VOLTAGES = {"VOUT": "v(vout)", "V1": "v(xldo.v1)", "Q": "v(xldo.q)", "G": "v(xldo.g)", "VBC": "v(xldo.vbc)"}
+
+# Nets of the first pins and the cell of each instance of the ldo subcircuit, beside the ladder
 TOPOLOGY = {
-    "xpair": (("VREF", "FB", "Y", "X", "TAIL", "TAIL"), "pair_p"),
-    "xm3": (("Y", "D", "GND", "GND"), "sg13_hv_nmos"),
-    "xm4": (("X", "D", "GND", "GND"), "sg13_hv_nmos"),
-    "xm5": (("V1", "NC", "X", "GND"), "sg13_hv_nmos"),
-    "xm6": (("D", "NC", "Y", "GND"), "sg13_hv_nmos"),
-    "xu1k": (("D", "PC", "S1", "VIN"), "sg13_hv_pmos"),
-    "xu2k": (("V1", "PC", "S2", "VIN"), "sg13_hv_pmos"),
-    "xc1": (("V1", "V1R"), "cap_ldo_pole"),
-    "xr1": (("V1R", "GND", "GND"), "rppd"),
-    "xmd": (("G", "V1", "GND", "GND"), "sg13_hv_nmos"),
-    "xrep": (("G", "G", "VIN", "VIN"), "sg13_hv_pmos"),
-    "xmsf": (("VIN", "G", "H", "GND"), "sg13_hv_nmos"),
-    "xsfs0": (("H", "NB", "GND", "GND"), "sg13_hv_nmos"),
-    "xmu": (("G", "H", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xcore": (("VIN", "GND", "PB", "NB"), "bias_core"),
+    "xt0": (("TAIL", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xt1": (("TAIL", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xpair": (("VREF", "FB", "Y", "V1", "TAIL", "TAIL"), "pair_p"),
+    "xm3": (("Y", "Y", "GND", "GND"), "sg13_hv_nmos"),
+    "xm4": (("V1", "Y", "GND", "GND"), "sg13_hv_nmos"),
+    "xc1": (("V1", "GND"), "cap_ldo_pole"),
+    "xmc": (("Q", "V1", "VSENSE", "VSENSE"), "sg13_hv_pmos"),
+    "xsink": (("Q", "NB", "GND", "GND"), "sg13_hv_nmos"),
+    "xcas": (("G", "VBC", "Q", "GND"), "sg13_hv_nmos"),
+    "xsrc": (("G", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xcbs": (("VBC", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xcbd": (("VBC", "VBC", "GND", "GND"), "sg13_hv_nmos"),
+    "xclamp": (("Q", "VSENSE", "VOUT", "VOUT"), "sg13_hv_pmos"),
     "xpass": (("G", "VIN", "VOUT", "VIN"), "pass_ldo"),
-    "xcc": (("D", "VSENSE"), "cap_ldo_cc"),
+    "xcm": (("G", "VSENSE"), "cap_ldo_cm"),
+    "xcs": (("Q", "VSENSE"), "cap_ldo_cs"),
     "xco": (("VOUT", "GND"), "cap_ldo_out"),
 }
+
+# Kit devices of the ldo subcircuit whose figures the model reads
+DEVICES = ("xm3", "xm4", "xmc", "xsink", "xcas", "xsrc", "xcbs", "xcbd", "xclamp")
+
+# Capacitor arrays of the ldo subcircuit
+CAPACITORS = ("xc1", "xcm", "xcs", "xco")
 
 # Pins of the primitives' subcircuits, in the order of their .subckt lines
 PAIR_DEVICES = {"xma": ("OUTP", "INP", "S", "B"), "xmb": ("OUTN", "INN", "S", "B")}
@@ -148,11 +158,14 @@ def reading_plan(text):
 
     Each role maps to a list of names: MOS devices to their PSP instances,
     resistors to their r3_cmc instances and capacitors to their cmim cores.
+    The ldo subcircuit must hold the instances of TOPOLOGY on their nets and
+    one ladder, and nothing else, because any other part could change the
+    loop that the model describes.
     """
     cells = subcircuits(text)
     ldo = instances(cells, "ldo")
 
-    # Check that each instance the model reads sits where the model assumes
+    # Check that each instance sits where the model assumes
     for name, (nets, model) in TOPOLOGY.items():
         if name not in ldo:
             raise StudyError(f"the ldo subcircuit has no instance {name}")
@@ -163,19 +176,13 @@ def reading_plan(text):
     ladders = [words for words in ldo.values() if model_of(words) == "ladder_rppd"]
     if len(ladders) != 1:
         raise StudyError(f"the ldo subcircuit holds {len(ladders)} ladder_rppd instances, not 1")
-
-    mos = {name: [f"n.xldo.{name}.n{TOPOLOGY[name][1]}"]
-           for name in ("xm3", "xm4", "xm5", "xm6", "xu1k", "xu2k", "xmd", "xrep", "xmsf", "xsfs0", "xmu")}
-
-    # Find the current source under xu2k, every device with its drain at S2
-    mos["xu2"] = [f"n.xldo.{name}.n{model_of(words)}" for name, words in ldo.items()
-                  if name != "xu2k" and words[1].upper() == "S2"]
-    if not mos["xu2"] or any("sg13_hv_pmos" not in path for path in mos["xu2"]):
-        raise StudyError("xu2k's source S2 has no sg13_hv_pmos current source of its own")
+    others = [name for name in ldo if name not in TOPOLOGY and name != ladders[0][0].lower()]
+    if others:
+        raise StudyError(f"the ldo subcircuit holds {', '.join(others)}, which the model does not know")
+    mos = {name: [f"n.xldo.{name}.n{TOPOLOGY[name][1]}"] for name in DEVICES}
 
     # Find the pair's two devices and the pass array's fingers inside their cells
-    pair_pins, pair_lines = cell(cells, "pair_p")
-    pair = {words[0].lower(): words for words in pair_lines}
+    pair = {words[0].lower(): words for words in cell(cells, "pair_p")[1]}
     for name, pins in PAIR_DEVICES.items():
         if name not in pair or [word.upper() for word in pair[name][1:5]] != list(pins) \
                 or model_of(pair[name]) != "sg13_hv_pmos":
@@ -191,7 +198,7 @@ def reading_plan(text):
 
     # Find the MIM units of each capacitor cell
     capacitors = {}
-    for name in ("xc1", "xcc", "xco"):
+    for name in CAPACITORS:
         units = cell(cells, TOPOLOGY[name][1])[1]
         if not units or any(model_of(words) != "cap_cmim" for words in units):
             raise StudyError(f"{TOPOLOGY[name][1]} is not built of cap_cmim units only")
@@ -200,7 +207,7 @@ def reading_plan(text):
     # Order the ladder's units and find each unit's size, whose capacitance a separate AC run measures
     chain, tap = ladder_chain(cells, ladders[0])
     ladder = ladders[0][0].lower()
-    resistors = {"xr1": ["n.xldo.xr1.nr1"], "ladder": [f"n.xldo.{ladder}.{unit[0].lower()}.nr1" for unit in chain]}
+    resistors = {"ladder": [f"n.xldo.{ladder}.{unit[0].lower()}.nr1" for unit in chain]}
     sizes = [" ".join(word for word in unit if "=" in word) for unit in chain]
     return {"mos": mos, "resistors": resistors, "capacitors": capacitors, "tap": tap, "sizes": sizes,
             "unit_sizes": sorted(set(sizes))}
@@ -210,7 +217,7 @@ def reading_plan(text):
 
 def corner_lines(kit_models):
     return [f".lib {kit_models}/cornerMOShv.lib mos_tt", f".lib {kit_models}/cornerRES.lib res_typ",
-            f".lib {kit_models}/cornerCAP.lib cap_typ", ".temp 27", ".option rshunt=1e13"]
+            f".lib {kit_models}/cornerCAP.lib cap_typ", ".temp 27", ".option rshunt=1e13 noopiter"]
 
 
 def kit_folder():
@@ -222,7 +229,7 @@ def kit_folder():
 
 def expected_names(plan):
     """Return every name that each section of the output must hold, by section."""
-    names = ["v(vout)", "v(xldo.v1)", "v(xldo.g)", "v(xldo.d)"]
+    names = list(VOLTAGES.values())
     for paths in plan["mos"].values():
         names += [f"@{path}[{figure}]" for path in paths for figure in MOS_FIGURES]
     for paths in plan["resistors"].values():
@@ -354,33 +361,38 @@ def node_capacitance(part, at, gains=None):
 
 @dataclass
 class Loop:
-    """Small-signal figures of the loop at one load, in S, F, ohm and s"""
+    """Small-signal figures of the loop at one load, in S, F and s"""
 
     beta: float
     tap_time: float
     pair_transconductance: float
-    pair_direct_capacitance: float
-    pair_mirrored_capacitance: float
-    mirror_ratio: float
-    mirror_drain_gate: float
     diode_conductance: float
     diode_capacitance: float
-    compensation_capacitance: float
-    cascode_conductance: float
-    cascode_capacitance: float
+    mirror_transconductance: float
+    mirror_drain_gate: float
     first_conductance: float
     first_capacitance: float
     pole_capacitance: float
-    pole_resistance: float
-    driver_transconductance: float
-    driver_drain_gate: float
+    control_transconductance: float
+    control_conductance: float
+    fold_conductance: float
+    fold_capacitance: float
+    shunt_capacitance: float
+    cascode_transconductance: float
+    cascode_transfer: float
+    cascode_gate_source: float
+    cascode_source_gate: float
+    bias_conductance: float
+    bias_capacitance: float
     gate_conductance: float
     gate_capacitance: float
+    miller_capacitance: float
     pass_transconductance: float
     gate_to_drain: float
     drain_to_gate: float
     output_conductance: float
     output_capacitance: float
+    sense_conductance: float
 
 
 @dataclass
@@ -452,6 +464,7 @@ def loop_parameters(point):
     """
     one = {role: parts[0] for role, parts in point.devices.items() if len(parts) == 1}
     pair_a, pair_b = one["xma"], one["xmb"]
+    control, cascode = one["xmc"], one["xcas"]
     passes = point.devices["pass"]
     ladder = point.resistances["ladder"]
 
@@ -459,53 +472,50 @@ def loop_parameters(point):
     tail_gain = pair_b.gm / (pair_a.gm + pair_b.gm)
     tap_load = node_capacitance(pair_b, "g", {"s": tail_gain, "b": tail_gain})
     beta, tap_time = tap_response(ladder, point.unit_capacitances, point.tap, tap_load)
-    compensation = sum(point.capacitances["xcc"])
 
-    # Take the driver's load at G, where xmu's gate H follows G through xmsf
-    follower = one["xmsf"].gm / (one["xmsf"].gm + one["xmsf"].gmb + one["xmsf"].gds + one["xsfs0"].gds)
-    gate_conductance = (one["xrep"].gm + one["xrep"].gds + one["xmu"].gm * follower + one["xmu"].gds
-                        + one["xmd"].gds + RSHUNT_S)
-    driver_gain = -one["xmd"].gm / gate_conductance
+    # Take V1's conductance from the mirror's output and the pair's drain, whose tail current is fixed
+    first_conductance = one["xm4"].gds + pair_b.gds + RSHUNT_S
 
-    # Take V1's conductance from the two cascodes that meet there
-    below_x = one["xm4"].gds + pair_b.gds
-    below_s2 = sum(part.gds for part in point.devices["xu2"])
-    first_conductance = (cascode_conductance(one["xm5"], below_x) + cascode_conductance(one["xu2k"], below_s2)
-                         + RSHUNT_S)
+    # Take G's conductance from the PMOS source and the cascode over the sink and the control device
+    below_fold = one["xsink"].gds + control.gds
+    gate_conductance = one["xsrc"].gds + cascode_conductance(cascode, below_fold) + RSHUNT_S
 
     return Loop(
         beta=beta,
         tap_time=tap_time,
         pair_transconductance=pair_a.gm * pair_b.gm / (pair_a.gm + pair_b.gm),
-        pair_direct_capacitance=-(pair_b.charge["d"]["g"]
-                                  + tail_gain * (pair_b.charge["d"]["s"] + pair_b.charge["d"]["b"])),
-        pair_mirrored_capacitance=tail_gain * (pair_a.charge["d"]["s"] + pair_a.charge["d"]["b"]),
-        mirror_ratio=one["xm4"].gm / one["xm3"].gm,
+        diode_conductance=one["xm3"].gm + one["xm3"].gds + pair_a.gds,
+        diode_capacitance=(node_capacitance(one["xm3"], "gd") + node_capacitance(one["xm4"], "g")
+                           + node_capacitance(pair_a, "d")),
+        mirror_transconductance=one["xm4"].gm,
         mirror_drain_gate=-one["xm4"].charge["d"]["g"],
-        diode_conductance=one["xm3"].gm,
-        diode_capacitance=(node_capacitance(one["xm3"], "g") + node_capacitance(one["xm4"], "g")
-                           + node_capacitance(one["xm6"], "d") + node_capacitance(one["xu1k"], "d")),
-        compensation_capacitance=compensation,
-        cascode_conductance=one["xm5"].gm + one["xm5"].gmb + one["xm5"].gds + below_x,
-        cascode_capacitance=(node_capacitance(one["xm4"], "d") + node_capacitance(pair_b, "d")
-                             + node_capacitance(one["xm5"], "s")),
         first_conductance=first_conductance,
-        first_capacitance=(node_capacitance(one["xu2k"], "d") + node_capacitance(one["xm5"], "d")
-                           + node_capacitance(one["xmd"], "g", {"d": driver_gain})),
+        first_capacitance=(node_capacitance(one["xm4"], "d") + node_capacitance(pair_b, "d")
+                           + node_capacitance(control, "g")),
         pole_capacitance=sum(point.capacitances["xc1"]),
-        pole_resistance=sum(point.resistances["xr1"]),
-        driver_transconductance=one["xmd"].gm,
-        driver_drain_gate=-one["xmd"].charge["d"]["g"],
+        control_transconductance=control.gm,
+        control_conductance=control.gds,
+        fold_conductance=cascode.gm + cascode.gmb + cascode.gds + below_fold,
+        fold_capacitance=(node_capacitance(control, "d") + node_capacitance(one["xsink"], "d")
+                          + node_capacitance(cascode, "s") + node_capacitance(one["xclamp"], "d")),
+        shunt_capacitance=sum(point.capacitances["xcs"]),
+        cascode_transconductance=cascode.gm,
+        cascode_transfer=cascode.gm + cascode.gmb + cascode.gds,
+        cascode_gate_source=-cascode.charge["g"]["s"],
+        cascode_source_gate=-cascode.charge["s"]["g"],
+        bias_conductance=one["xcbd"].gm + one["xcbd"].gds + one["xcbs"].gds,
+        bias_capacitance=(node_capacitance(one["xcbd"], "gd") + node_capacitance(one["xcbs"], "d")
+                          + node_capacitance(cascode, "g")),
         gate_conductance=gate_conductance,
-        gate_capacitance=(node_capacitance(one["xmd"], "d") + node_capacitance(one["xrep"], "gd")
-                          + node_capacitance(one["xmu"], "d", {"g": follower})
-                          + node_capacitance(one["xmsf"], "g", {"s": follower})
+        gate_capacitance=(node_capacitance(one["xsrc"], "d") + node_capacitance(cascode, "d")
                           + sum(node_capacitance(part, "g") for part in passes)),
+        miller_capacitance=sum(point.capacitances["xcm"]),
         pass_transconductance=sum(part.gm for part in passes),
         gate_to_drain=-sum(part.charge["g"]["d"] for part in passes),
         drain_to_gate=-sum(part.charge["d"]["g"] for part in passes),
-        output_conductance=sum(part.gds for part in passes) + 1 / sum(ladder) + RSHUNT_S,
+        output_conductance=sum(part.gds for part in passes) + RSHUNT_S,
         output_capacitance=sum(node_capacitance(part, "d") for part in passes) + sum(point.capacitances["xco"]),
+        sense_conductance=1 / sum(ladder) + RSHUNT_S,
     )
 
 
@@ -532,7 +542,7 @@ def roots(coefficients):
     if terms[0] == 0:
         raise StudyError("a factor's polynomial has no constant term, so its gain at DC is 0")
     found = numpy.roots(terms[::-1]) if len(terms) > 1 else []
-    return sorted((complex(root) for root in found), key=abs)
+    return sorted((complex(root) for root in found), key=lambda root: (abs(root), root.imag))
 
 
 def multiply(first, second):
@@ -546,86 +556,180 @@ def add(first, second):
             for index in range(size)]
 
 
-def named(names, kind, found):
-    if len(found) != len(names):
-        raise StudyError(f"{len(found)} {kind}s for the {len(names)} names {', '.join(names)}")
-    return [Factor(name, kind, root) for name, root in zip(names, found)]
+def subtract(first, second):
+    return add(first, multiply([-1], second))
 
 
-def first_stage_names(found):
-    """Name the first stage's zeros, the right-half-plane one the mirror's and the others in rising order."""
-    right = [root for root in found if root.real > 0 and root.imag == 0]
-    left = [root for root in found if root.real < 0 and root.imag == 0]
-    if len(right) != 1 or len(left) != 2:
-        raise StudyError(f"the first stage's zeros are {', '.join(f'{root:.4g}' for root in found)} rad/s, "
-                         f"not two in the left half-plane and one in the right")
-    return [Factor("Cc-path zero", "zero", left[0]),
-            Factor("zero where the Cc path passes the tap pole", "zero", left[1]),
-            Factor("right-half-plane zero of the mirror's Cdg", "zero", right[0])]
+@dataclass
+class Polynomials:
+    """The loop gain's polynomials, each from its constant term up, all over the same product of node polynomials
+
+    transmission is Y_OS - Y_SO and load is Y_OO + Y_SS + 2 Y_SO, the terms
+    of the loop gain that Tian's probe reads. local is the local path's
+    current into G per volt at VSENSE, without the outer loop, over the
+    polynomials of the tap, Y and V1.
+    """
+
+    transmission: list
+    load: list
+    local: list
+
+
+def polynomials(loop):
+    """Return the Polynomials of the loop gain, broken between VOUT and VSENSE.
+
+    Y_OS is the current into the circuit at VOUT per volt at VSENSE with
+    VOUT held, Y_OO is VOUT's own admittance with VSENSE held and Y_SS is
+    VSENSE's input admittance with VOUT held. Y_SO, from VOUT back to
+    VSENSE, runs through the pass devices' Cgd into G and out through Cm.
+
+    With VSENSE driven and VOUT held, VSENSE reaches Q through the control
+    device xmc, whose source it is, and through Cs. The outer loop reaches
+    xmc's gate V1 through the tap, the pair and the mirror. The cascode xcas
+    passes Q's current to G, where Cm adds its own from VSENSE, and the
+    pass devices turn G into a current at VOUT. Each node's voltage is its
+    current over its polynomial g + s C, and the cascode's gate VBC, which
+    follows Q through the cascode's Cgs, is solved together with Q. The
+    bias nets PB and NB are quiet. The model leaves out the couplings
+    through the cascode's drain, xmc's gate and the clamp xclamp, which is
+    off, each about 1 % of the capacitor beside it or less.
+    """
+    def capacitor(capacitance):
+        return [0, capacitance]
+
+    # Take each node's own polynomial
+    tap = [1, loop.tap_time]
+    diode = [loop.diode_conductance, loop.diode_capacitance]
+    first = [loop.first_conductance, loop.first_capacitance + loop.pole_capacitance]
+    fold = [loop.fold_conductance, loop.fold_capacitance + loop.shunt_capacitance]
+    bias = [loop.bias_conductance, loop.bias_capacitance]
+    gate = [loop.gate_conductance, loop.gate_capacitance + loop.miller_capacitance]
+
+    # Take V1 from VSENSE as -outer over the tap's, Y's and V1's polynomials
+    outer = multiply([loop.beta * loop.pair_transconductance],
+                     add(diode, [loop.mirror_transconductance, -loop.mirror_drain_gate]))
+    below_first = multiply(multiply(tap, diode), first)
+
+    # Solve Q with VBC, and take the cascode's current into G per volt at Q over bias
+    fold_and_bias = subtract(multiply(fold, bias), multiply([loop.cascode_transconductance, loop.cascode_source_gate],
+                                                            capacitor(loop.cascode_gate_source)))
+    transfer = add(multiply([loop.cascode_transfer], bias),
+                   capacitor(-loop.cascode_transconductance * loop.cascode_gate_source))
+
+    # Sum the currents into Q from xmc's source and gate and from Cs, over below_first
+    control = [loop.control_transconductance + loop.control_conductance, loop.shunt_capacitance]
+    into_fold = add(multiply(control, below_first), multiply([loop.control_transconductance], outer))
+    below_gate = multiply(below_first, fold_and_bias)
+
+    # Add Cm's current at G, over below_gate
+    into_gate = add(multiply(transfer, into_fold), multiply(capacitor(loop.miller_capacitance), below_gate))
+    nodes = multiply(below_gate, gate)
+
+    # Take Y_SO, which VOUT drives through the pass devices' Cgd and Cm
+    backward = multiply([0, 0, -loop.miller_capacitance * loop.gate_to_drain], below_gate)
+
+    # Take Y_OS - Y_SO, in which Cgd's return through G and Cm cancels as much of Cdg
+    pass_current = [loop.pass_transconductance, -loop.drain_to_gate]
+    transmission = add(multiply(pass_current, multiply(transfer, into_fold)),
+                       multiply(multiply(capacitor(loop.miller_capacitance), below_gate),
+                                [loop.pass_transconductance, loop.gate_to_drain - loop.drain_to_gate]))
+
+    # Take VOUT's own admittance, with G moved through the pass devices' Cgd
+    output = [loop.output_conductance, loop.output_capacitance]
+    own = multiply(below_gate, add(multiply(output, gate), multiply(pass_current, capacitor(loop.gate_to_drain))))
+
+    # Take VSENSE's currents into the ladder, xmc, Cs and Cm, with V1, Q and G as VSENSE sets them
+    first_voltage = multiply([-1], multiply(multiply(outer, fold_and_bias), gate))
+    fold_voltage = multiply(multiply(into_fold, bias), gate)
+    sense = add(multiply([loop.sense_conductance], nodes),
+                add(multiply([loop.control_transconductance], subtract(nodes, first_voltage)),
+                    add(multiply([loop.control_conductance, loop.shunt_capacitance], subtract(nodes, fold_voltage)),
+                        multiply(capacitor(loop.miller_capacitance), subtract(nodes, into_gate)))))
+
+    local = add(multiply(transfer, control), multiply(capacitor(loop.miller_capacitance), fold_and_bias))
+    return Polynomials(transmission, add(add(own, sense), multiply([2], backward)), local)
+
+
+def by_estimate(kind, estimates, found):
+    """Return the roots as factors in the order of the estimates, each a pair of a size in rad/s and a name.
+
+    The roots, found in rising order of size, take the names in the rising
+    order of their estimates.
+    """
+    if len(found) != len(estimates):
+        raise StudyError(f"{len(found)} {kind}s for the {len(estimates)} names "
+                         f"{', '.join(name for _, name in estimates)}")
+    ranks = sorted(range(len(estimates)), key=lambda index: estimates[index][0])
+    roots_by_name = {estimates[index][1]: root for index, root in zip(ranks, found)}
+    return [Factor(name, kind, roots_by_name[name]) for _, name in estimates]
+
+
+def pole_estimates(loop):
+    """Return each node's own pole in rad/s with the name of the pole of T that it becomes.
+
+    VOUT's own pole counts the ladder's and xmc's conductance at VSENSE and
+    the conductance gm Cgd / C_G that G feeds back through the pass
+    devices' Cgd.
+    """
+    gate_total = loop.gate_capacitance + loop.miller_capacitance
+    output = (loop.output_conductance + loop.sense_conductance + loop.control_transconductance
+              + loop.control_conductance + loop.pass_transconductance * loop.gate_to_drain / gate_total)
+    return [(loop.first_conductance / (loop.first_capacitance + loop.pole_capacitance), "pole at V1"),
+            (loop.gate_conductance / gate_total, "pole at G"),
+            (output / loop.output_capacitance, "pole at VOUT"),
+            (loop.diode_conductance / loop.diode_capacitance, "mirror pole at Y"),
+            (loop.fold_conductance / (loop.fold_capacitance + loop.shunt_capacitance), "pole at Q"),
+            (loop.bias_conductance / loop.bias_capacitance, "pole at VBC, the cascode's gate"),
+            (1 / loop.tap_time, "tap pole at FB (single-pole fit)")]
+
+
+def zero_estimates(loop, found_local):
+    """Return each zero's estimate in rad/s with its name.
+
+    Without the outer loop the zeros would be the local path's, found_local,
+    and the tap's, Y's and V1's poles would cancel. The outer loop's current
+    leaves zeros beside the tap's and the mirror's poles and moves V1's to
+    where the local path takes over.
+    """
+    outer = loop.beta * loop.pair_transconductance * (1 + loop.mirror_transconductance / loop.diode_conductance)
+    cs_and_cm, *bypass = (abs(root) for root in found_local)
+    estimates = [((loop.first_conductance + outer) / (loop.first_capacitance + loop.pole_capacitance),
+                  "zero where the local path takes over from the outer loop"),
+                 (cs_and_cm, "zero of Cs and Cm"),
+                 (loop.diode_conductance / loop.diode_capacitance, "zero beside the mirror pole"),
+                 (bypass[0], "first zero where Cm bypasses Q and VBC"),
+                 (bypass[1], "second zero where Cm bypasses Q and VBC"),
+                 (1 / loop.tap_time, "zero beside the tap pole")]
+
+    # Place the pass devices' zero, which only the part of Cdg beyond Cgd leaves
+    if loop.drain_to_gate != loop.gate_to_drain:
+        estimates.append((loop.pass_transconductance / abs(loop.drain_to_gate - loop.gate_to_drain),
+                          "zero of the pass devices' gm and Cdg - Cgd"))
+    return estimates
 
 
 def factors(loop):
     """Return the DC loop gain and the poles and zeros of the loop, broken between VOUT and VSENSE.
 
     The loop gain is T(s) = T(0) times the product of (1 - s / zero) over
-    the product of (1 - s / pole). VSENSE drives the tap FB through the
-    ladder and xcc into D. The pair's current reaches X half directly and
-    half through the mirror, Cc's current only through the mirror, and X
-    passes it all through xm5 into V1. V1 sees xc1 in series with xr1. The
-    nodes G, VOUT and D are solved together, because the pass devices'
-    gate-drain capacitance couples G to VOUT and Cc loads VOUT through D.
-    D's own pole then cancels, and the three poles of G, VOUT and D are
-    named in the order of g_O / C_O, gm3 / (Cc + C_D) and g_G / C_G.
-    Each device that carries the signal from its gate to its drain adds
-    the zero gm / Cdg of its drain-gate capacitance, which lies in the
-    right half-plane.
+    the product of (1 - s / pole). Tian's probe reads T = (Y_OS - Y_SO) /
+    (Y_OO + Y_SS + 2 Y_SO) from the admittances of the rest of the circuit
+    at VOUT and VSENSE, with currents into the circuit. Y_SS carries the
+    states of V1, Q and G, which VSENSE sets through xmc, Cs and Cm, so
+    every pole of T is a root of one polynomial, and the poles are named in
+    the order of the nodes' own poles. The pass devices' gate-drain
+    capacitance bridges VOUT and G in both directions, so that only the
+    part of Cdg beyond Cgd leaves a zero, gm / (Cdg - Cgd).
     """
-    diode = loop.diode_conductance
-    diode_pole = diode / (loop.diode_capacitance + loop.compensation_capacitance)
-    half = loop.beta * loop.pair_transconductance
-    ratio = loop.mirror_ratio
-    compensation = loop.compensation_capacitance
+    found = polynomials(loop)
+    gain = found.transmission[0] / found.load[0]
+    local = roots(found.local)
+    if len(local) != 3:
+        raise StudyError(f"the local path has {len(local)} zeros, not 3")
 
-    # Sum the pair's and Cc's currents into X over (1 + s tap time)(1 + s / diode pole)
-    direct = multiply([half, -half * loop.pair_direct_capacitance / loop.pair_transconductance],
-                      [1, 1 / diode_pole])
-    into_diode = add([half, -half * loop.pair_mirrored_capacitance / loop.pair_transconductance],
-                     [0, compensation, compensation * loop.tap_time])
-    first_stage = add(direct, multiply([ratio, -loop.mirror_drain_gate / diode], into_diode))
-
-    # Solve V1's impedance, xc1 in series with xr1 beside the node's own capacitance
-    resistor_time = loop.pole_resistance * loop.pole_capacitance
-    v1 = [loop.first_conductance,
-          loop.first_capacitance + loop.pole_capacitance + loop.first_conductance * resistor_time,
-          loop.first_capacitance * resistor_time]
-
-    # Solve G, VOUT and D together, each polynomial times the diode's (gm3 + s (Cc + C_D))
-    diode_node = [diode, loop.diode_capacitance + compensation]
-    output_node = add(multiply([loop.output_conductance, loop.output_capacitance], diode_node),
-                      multiply([0, compensation], [diode, loop.diode_capacitance]))
-    coupling = multiply(multiply([0, loop.gate_to_drain], [loop.pass_transconductance, -loop.drain_to_gate]),
-                        diode_node)
-    three_nodes = add(multiply([loop.gate_conductance, loop.gate_capacitance], output_node), coupling)
-
-    found = [Factor("tap pole at FB (single-pole fit)", "pole", complex(-1 / loop.tap_time)),
-             Factor("cascode pole at X", "pole", complex(-loop.cascode_conductance / loop.cascode_capacitance))]
-    found += first_stage_names(roots(first_stage))
-    found += named(["dominant pole at V1", "upper pole at V1"], "pole", roots(v1))
-    found.append(Factor("zero of xc1 and xr1", "zero", complex(-1 / resistor_time)))
-    found.append(Factor("right-half-plane zero of the driver's Cdg", "zero",
-                        complex(loop.driver_transconductance / loop.driver_drain_gate)))
-
-    # Name the three poles of G, VOUT and D in the order of their uncoupled values
-    uncoupled = sorted([(loop.output_conductance / loop.output_capacitance, "output pole at VOUT"),
-                        (diode_pole, "diode pole at D"),
-                        (loop.gate_conductance / loop.gate_capacitance, "gate pole at G")])
-    found += named([name for _, name in uncoupled], "pole", roots(three_nodes))
-    found.append(Factor("right-half-plane zero of the pass devices' Cdg", "zero",
-                        complex(loop.pass_transconductance / loop.drain_to_gate)))
-
-    gain = (half * (1 + ratio) / loop.first_conductance * loop.driver_transconductance
-            * loop.pass_transconductance / (loop.gate_conductance * loop.output_conductance))
-    return gain, found
+    # Name the poles and the zeros after their estimates
+    return gain, (by_estimate("pole", pole_estimates(loop), roots(found.load))
+                  + by_estimate("zero", zero_estimates(loop, local), roots(found.transmission)))
 
 
 def loop_gain(gain, found, frequency):
@@ -713,7 +817,7 @@ class Result:
     """The study at one load"""
 
     load: str
-    vout: float
+    voltages: dict
     pass_current: float
     loop: Loop
     factors: list
@@ -736,14 +840,18 @@ def list_table(title, header, rows):
 def root_text(factor):
     text = hertz(factor.hertz)
     if abs(factor.root.imag) > 1e-6 * abs(factor.root):
-        return f"{text} (complex, Q {abs(factor.root) / (2 * abs(factor.root.real)):.2f})"
+        return f"{text} (complex, quality factor {abs(factor.root) / (2 * abs(factor.root.real)):.2f})"
     return f"{text} (right half-plane)" if factor.root.real > 0 else text
 
 
 def factor_table(results):
     """Return the poles and zeros at each load as a reStructuredText list-table."""
-    rows = [[factor.name, *(root_text(result.factors[index]) for result in results)]
-            for index, factor in enumerate(results[0].factors)]
+    rows = []
+    for factor in results[0].factors:
+        found = [[other for other in result.factors if other.name == factor.name] for result in results]
+        if any(len(matches) != 1 for matches in found):
+            raise StudyError(f"the loads do not each hold one factor named {factor.name}")
+        rows.append([factor.name, *(root_text(matches[0]) for matches in found)])
     rows.append(["DC loop gain", *(f"{result.prediction.loop_gain_db:.1f} dB" for result in results)])
     return list_table("Poles and zeros of the loop", ["Pole or zero", *(load_label(result.load) for result in results)],
                       rows)
@@ -754,39 +862,55 @@ def figure_table(results):
     def radians(value):
         return hertz(value / (2 * math.pi))
 
+    def decibels(value):
+        return f"{20 * math.log10(value):.1f} dB"
+
+    def outer_gain(loop):
+        return (loop.beta * loop.pair_transconductance * (1 + loop.mirror_transconductance / loop.diode_conductance)
+                / loop.first_conductance)
+
     quantities = [
-        ("VOUT", lambda result: f"{result.vout:.4f} V"),
-        ("pass device current", lambda result: amperes(result.pass_current)),
-        ("beta", lambda result: f"{result.loop.beta:.4f}"),
-        ("gm1", lambda result: f"{2 * result.loop.pair_transconductance * 1e6:.3g} uS"),
-        ("Cc", lambda result: f"{result.loop.compensation_capacitance * 1e12:.3g} pF"),
-        ("gm1 beta / Cc", lambda result: radians(2 * result.loop.pair_transconductance * result.loop.beta
-                                                 / result.loop.compensation_capacitance)),
-        ("gm3, and gm4 / gm3", lambda result: f"{result.loop.diode_conductance * 1e6:.3g} uS, "
-                                              f"{result.loop.mirror_ratio:.3f}"),
-        ("C_D without Cc", lambda result: f"{result.loop.diode_capacitance * 1e12:.3g} pF"),
-        ("gm3 / (Cc + C_D)", lambda result: radians(result.loop.diode_conductance
-                                                    / (result.loop.compensation_capacitance
-                                                       + result.loop.diode_capacitance))),
-        ("conductance and C_X at X", lambda result: f"{result.loop.cascode_conductance * 1e6:.3g} uS, "
-                                               f"{result.loop.cascode_capacitance * 1e15:.3g} fF"),
-        ("resistance at V1", lambda result: f"{1 / result.loop.first_conductance / 1e6:.3g} Mohm"),
-        ("xc1 and xr1", lambda result: f"{result.loop.pole_capacitance * 1e12:.3g} pF, "
-                                       f"{result.loop.pole_resistance:.4g} ohm"),
-        ("V1's own capacitance", lambda result: f"{result.loop.first_capacitance * 1e15:.3g} fF"),
-        ("gm of xmd", lambda result: f"{result.loop.driver_transconductance * 1e3:.3g} mS"),
-        ("resistance at G", lambda result: f"{1 / result.loop.gate_conductance / 1e3:.3g} kohm"),
-        ("C_G with VOUT held", lambda result: f"{result.loop.gate_capacitance * 1e12:.3g} pF"),
-        ("pass devices' Cgd", lambda result: f"{result.loop.gate_to_drain * 1e15:.3g} fF"),
-        ("gm of the pass devices", lambda result: f"{result.loop.pass_transconductance * 1e3:.3g} mS"),
-        ("resistance at VOUT", lambda result: f"{1 / result.loop.output_conductance / 1e3:.3g} kohm"),
-        ("C_out and the pass drains", lambda result: f"{result.loop.output_capacitance * 1e12:.3g} pF"),
-        ("g_O / (C_O + Cc)", lambda result: radians(result.loop.output_conductance
-                                                    / (result.loop.output_capacitance
-                                                       + result.loop.compensation_capacitance))),
-        ("g_G / C_G", lambda result: radians(result.loop.gate_conductance / result.loop.gate_capacitance)),
+        ("VOUT", lambda loop, result: f"{result.voltages['VOUT']:.4f} V"),
+        ("V1, Q, G and VBC", lambda loop, result: ", ".join(f"{result.voltages[node]:.3f}"
+                                                            for node in ("V1", "Q", "G", "VBC")) + " V"),
+        ("pass device current", lambda loop, result: amperes(result.pass_current)),
+        ("beta, and the tap's time constant", lambda loop, result: f"{loop.beta:.4f}, {loop.tap_time * 1e9:.3g} ns"),
+        ("gm1", lambda loop, result: f"{2 * loop.pair_transconductance * 1e6:.3g} uS"),
+        ("conductance and C_Y at Y", lambda loop, result: f"{loop.diode_conductance * 1e6:.3g} uS, "
+                                                          f"{loop.diode_capacitance * 1e15:.3g} fF"),
+        ("gm4 and its Cdg", lambda loop, result: f"{loop.mirror_transconductance * 1e6:.3g} uS, "
+                                                 f"{loop.mirror_drain_gate * 1e15:.3g} fF"),
+        ("resistance at V1", lambda loop, result: f"{1 / loop.first_conductance / 1e6:.3g} Mohm"),
+        ("C1, and V1's own capacitance", lambda loop, result: f"{loop.pole_capacitance * 1e12:.3g} pF, "
+                                                              f"{loop.first_capacitance * 1e15:.3g} fF"),
+        ("outer loop's gain from VSENSE to V1", lambda loop, result: decibels(outer_gain(loop))),
+        ("gm and gds of xmc", lambda loop, result: f"{loop.control_transconductance * 1e6:.3g} uS, "
+                                                   f"{loop.control_conductance * 1e9:.3g} nS"),
+        ("conductance at Q", lambda loop, result: f"{loop.fold_conductance * 1e6:.3g} uS"),
+        ("Cs, and Q's own capacitance", lambda loop, result: f"{loop.shunt_capacitance * 1e12:.3g} pF, "
+                                                             f"{loop.fold_capacitance * 1e15:.3g} fF"),
+        ("gm and Cgs of xcas", lambda loop, result: f"{loop.cascode_transconductance * 1e6:.3g} uS, "
+                                                    f"{loop.cascode_gate_source * 1e15:.3g} fF"),
+        ("conductance and capacitance at VBC", lambda loop, result: f"{loop.bias_conductance * 1e6:.3g} uS, "
+                                                                    f"{loop.bias_capacitance * 1e15:.3g} fF"),
+        ("resistance at G", lambda loop, result: f"{1 / loop.gate_conductance / 1e6:.3g} Mohm"),
+        ("Cm, and C_G with VOUT held", lambda loop, result: f"{loop.miller_capacitance * 1e12:.3g} pF, "
+                                                            f"{loop.gate_capacitance * 1e12:.3g} pF"),
+        ("gm of the pass devices", lambda loop, result: f"{loop.pass_transconductance * 1e3:.3g} mS"),
+        ("pass devices' Cgd and Cdg", lambda loop, result: f"{loop.gate_to_drain * 1e15:.3g} fF, "
+                                                           f"{loop.drain_to_gate * 1e15:.3g} fF"),
+        ("resistance at VOUT", lambda loop, result: f"{1 / loop.output_conductance / 1e3:.3g} kohm"),
+        ("C_out and the pass drains", lambda loop, result: f"{loop.output_capacitance * 1e12:.3g} pF"),
+        ("ladder's resistance at VSENSE", lambda loop, result: f"{1 / loop.sense_conductance / 1e3:.4g} kohm"),
+        ("gm of the pass devices over G's conductance",
+         lambda loop, result: decibels(loop.pass_transconductance / loop.gate_conductance)),
+        ("gm of xmc / (Cs + Cm)", lambda loop, result: radians(loop.control_transconductance
+                                                                / (loop.shunt_capacitance + loop.miller_capacitance))),
     ]
-    rows = [[name, *(text(result) for result in results)] for name, text in quantities]
+    for index, (_, name) in enumerate(pole_estimates(results[0].loop)):
+        quantities.append((f"{name}, uncoupled",
+                           lambda loop, result, index=index: radians(pole_estimates(loop)[index][0])))
+    rows = [[name, *(text(result.loop, result) for result in results)] for name, text in quantities]
     return list_table("Figures of the loop", ["Figure", *(load_label(result.load) for result in results)], rows)
 
 
@@ -820,7 +944,8 @@ def study(folder, netlist=NETLIST):
         loop = loop_parameters(point)
         gain, found = factors(loop)
         pass_current = sum(part.current for part in point.devices["pass"])
-        results.append(Result(load, figures["v(vout)"], pass_current, loop, found, predict(gain, found)))
+        voltages = {node: figures[name] for node, name in VOLTAGES.items()}
+        results.append(Result(load, voltages, pass_current, loop, found, predict(gain, found)))
 
     # Probe the loop between VOUT and VSENSE
     print("poles: loop probe between VOUT and VSENSE", flush=True)

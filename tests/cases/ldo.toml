@@ -4,22 +4,30 @@
 name = "cap_ldo_out"           # cell name, C_out from VOUT to GND
 w = 28.2                       # um, width of one unit's MIM
 l = 28.2                       # um, length of one unit's MIM
-columns = 6                    # count, units in each row
-rows = 6                       # count, rows of units
+columns = 7                    # count, units in each row
+rows = 5                       # count, rows of units
 dummy_ring = false             # true for a ring of dummy units around the grid
 
 [[cap_array]]
-name = "cap_ldo_pole"          # cell name, the first stage's pole capacitor from V1 to V1R
+name = "cap_ldo_pole"          # cell name, C1 from the first stage's output V1 to GND
 w = 31.6                       # um, width of one unit's MIM
 l = 31.6                       # um, length of one unit's MIM
-columns = 5                    # count, units in each row
-rows = 4                       # count, rows of units
+columns = 3                    # count, units in each row
+rows = 2                       # count, rows of units
 dummy_ring = false             # true for a ring of dummy units around the grid
 
 [[cap_array]]
-name = "cap_ldo_cc"            # cell name, Cc from D to VSENSE
-w = 22.3                       # um, width of one unit's MIM
-l = 22.3                       # um, length of one unit's MIM
-columns = 5                    # count, units in each row
+name = "cap_ldo_cm"            # cell name, Cm from the pass gate G to VSENSE
+w = 25.8                       # um, width of one unit's MIM
+l = 25.8                       # um, length of one unit's MIM
+columns = 2                    # count, units in each row
 rows = 1                       # count, rows of units
+dummy_ring = false             # true for a ring of dummy units around the grid
+
+[[cap_array]]
+name = "cap_ldo_cs"            # cell name, Cs from the fold node Q to VSENSE
+w = 31.6                       # um, width of one unit's MIM
+l = 31.6                       # um, length of one unit's MIM
+columns = 2                    # count, units in each row
+rows = 2                       # count, rows of units
 dummy_ring = false             # true for a ring of dummy units around the grid

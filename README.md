@@ -11,9 +11,9 @@ dummy row, the current mirror, the common-centroid differential pair, the
 segmented pass array, the divider ladder and the cap_cmim array. Each cell
 has a layout, a netlist, a LEF abstract and an xschem symbol. It also holds
 the capless regulator's schematic, blocks/ldo.sch, with the constant-gm bias
-core, blocks/bias_core.sch, and the regulator's output voltage and loop gain
-testbenches, which signoff runs on the schematic at every corner of the short
-form. The regulator has no layout yet.
+core, blocks/bias_core.sch, and the regulator's output voltage, loop gain,
+load step and open sense pin testbenches, which signoff runs on the
+schematic at the corners of the short form. The regulator has no layout yet.
 Everything else that is planned, and every figure that is not met yet, is
 listed in signoff/pending.
 
@@ -54,7 +54,7 @@ primitives or ldo.
 The parameters of each cell come from a case file in tests/cases/, which is
 TOML. Each primitive kind has an array of tables, and each table is one cell.
 tests/cases/primitives.toml holds the default cells, and
-tests/cases/ldo.toml holds the regulator's three capacitor arrays. The comment
+tests/cases/ldo.toml holds the regulator's four capacitor arrays. The comment
 beside each key gives its unit.
 
     [[mirror]]
@@ -141,10 +141,10 @@ allowed range, and nothing is written to build/.
 ## The regulator's schematic
 
 blocks/ldo.sch is the regulator's xschem schematic. It places the kit's
-sg13_hv_nmos, sg13_hv_pmos and rppd symbols, the bias core's symbol
+sg13_hv_nmos and sg13_hv_pmos symbols, the bias core's symbol
 blocks/bias_core.sym and the primitives' symbols from build/sym. Each kit
-device's format leaves out m=, because the regulator draws repeated devices
-as separate instances.
+device's format leaves out m=, and a device of several unit widths is one
+instance with ng fingers.
 
 `make` and `make spice` netlist it after the primitives, with
 
