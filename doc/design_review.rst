@@ -6,7 +6,8 @@ the plan does about it, and what catches it now. You use it to see
 which test or signoff run covers a finding, or which part still has to be
 built before one can. The design review of the plan found R1 to R13, and each
 of them was fixed in the plan before any design work started. A second review
-of the regulator's rewritten section found R14 to R19. Cases S1 to S5
+of the regulator's rewritten section found R14 to R19, and a third review of
+its output stage found R20 to R23. Cases S1 to S5
 come from a second reading of the plan and the specification. Nothing was
 simulated for them, so each one is stated here as a rule that its part must
 meet when it is built.
@@ -38,8 +39,12 @@ them.
      - A second, inverting stage swings the gate from 0.05 V to VIN - 0.3 V.
        The gain from VSENSE to the gate, first set at 50 dB, is now at least
        60 dB after R17.
-     - ldo:\* (row vout at VIN 3.6 V with no load, and row load_reg, first on
-       the schematic)
+     - The output stage is now a folded flipped follower at the pass gate,
+       which swings G from 0.075 V in dropout to 3.10 V with no load at VIN
+       3.6 V (scratch operating points described in doc/ldo.rst). The row
+       vout/schematic holds VOUT at VIN 3.6 V with no load at every corner of
+       the short form. Row load_reg stands under ldo:spec:load_reg until the
+       dc testbench exists.
    * - R2. The planted faults differ from the specification
      - serious
      - With beta = 0.5 the two divider halves are equal, so swapping them
@@ -52,10 +57,11 @@ them.
        the faults pair_ring_gap and pair_dummies_dropped of
        signoff/primitives.toml, with the NMOS mirror's ring removed as
        mirror_ring_removed, and signoff's faults check runs them. The
-       regulator's schematic carries cc_deleted and divider_skew in
-       signoff/ldo.toml. With Cc deleted, the schematic's phase margin falls to
-       3.4 deg at ss_rbcs_cbcs and 27 C, and 116 of its 126 values miss
-       45 deg (``signoff run signoff/ldo.toml``, 2026-12-25). The rest stand under giesta:fault:pass_quarter,
+       regulator's schematic carries cm_deleted and divider_skew in
+       signoff/ldo.toml. With the Miller capacitor Cm deleted, every one of
+       the 126 phase margin values of the schematic misses 45 deg, at 8.3 to
+       38.0 deg (``signoff run signoff/ldo.toml`` at commit 5bf9924,
+       2026-12-25). The rest stand under giesta:fault:pass_quarter,
        giesta:fault:ring_removed_ldo, giesta:fault:ring_removed_bias,
        giesta:fault:pair_short_lvs, giesta:fault:pair_short_vout and
        giesta:fault:regulation_sign.
@@ -96,9 +102,12 @@ them.
        probe and in S2 and S4, so the scheme is now chosen by a pole analysis
        of the schematic with Cc and C_out at 50 pF or less together (R14 to
        R16), and the model is written for the scheme chosen.
-     - giesta:study:openloop for the model. The pole analysis of the
-       schematic is in doc/ldo.rst, and the row phase_margin/schematic holds
-       45 deg with Cc of 3.75 pF and C_out of 43 pF.
+     - giesta:study:openloop for the dissertation's model. The model of the
+       loop as built, giesta.study.poles, lies within 5 % of the probe's
+       unity-gain frequency at 0, 1 and 10 mA (tests/test_poles.py), and its
+       analysis is in doc/ldo.rst. The row phase_margin/schematic holds
+       47.8 deg or more with Cm of 2.0 pF, Cs of 6.0 pF and C_out of 41.9 pF,
+       49.96 pF together.
    * - R6. CI would run far past 60 minutes
      - serious
      - Each spec fault reruns its row at every corner, so 45 corners at three
@@ -161,7 +170,9 @@ them.
        dissertation's eq. 4.6 gives 100 V for 10 mA over 1 us into 100 pF.
      - The load turns into a resistor below 100 mV, and the estimate reports
        a collapse instead of a figure in millivolts.
-     - giesta:ldo:undershoot and giesta:study:transient
+     - The tran testbench, benches/tran.sp, draws its load through that sink,
+       and tests/test_tran_bench.py shows that a collapsing stand-in reads a
+       small positive VOUT. The estimate stands under giesta:study:transient.
    * - R13. The divider's mismatch uses up the VOUT window
      - minor
      - A minimum-width rhigh ladder gave 0.5 % sigma, which is 6 mV at VOUT.
@@ -178,8 +189,8 @@ Findings of the second review of the regulator
 The regulator's section of the plan was rewritten after feasibility probes
 at tt and 27 C, and one more reading of the requirements and the whole plan
 found R14 to R19. R14 to R18 are serious and R19 is minor. The regulator's
-schematic now exists, and its loop rows run on it. Its layout, its dc,
-tran, psrr and start-up testbenches do not exist yet.
+schematic now exists, and its loop, load-step and open-sense rows run on it.
+Its layout and its dc, psrr and start-up testbenches do not exist yet.
 
 .. list-table:: Findings R14 to R19
    :header-rows: 1
@@ -202,9 +213,13 @@ tran, psrr and start-up testbenches do not exist yet.
        every corner and temperature of the short form. The stretch row
        probe_agreement (benches/probes.py) probes the loop at the pass gate
        as well, and tests/test_ldo_loop.py holds both probes to 5 deg at 0,
-       1 and 10 mA and shows that 3 pF added from VOUT into D parts them by
-       36 to 51 deg. The load step stands under giesta:ldo:undershoot and
-       giesta:ldo:overshoot.
+       1 and 10 mA and shows that 2 pF added from VOUT into G or into Q parts
+       them by up to 33.4 or 11.1 deg. tests/test_ldo_schematic.py refuses any
+       instance on VOUT but the pass device, C_out and the clamp. The load
+       step is held to 1.08 to 1.32 V by the binding rows step_low/schematic
+       and step_high/schematic (1.1225 and 1.2865 V at worst), and the
+       stretch rows undershoot and overshoot stand under giesta:ldo:undershoot
+       and giesta:ldo:overshoot.
    * - R15. A capacitor from VSENSE to the first stage's output makes positive
        feedback
      - serious
@@ -213,11 +228,13 @@ tran, psrr and start-up testbenches do not exist yet.
        acts as about -440 pF, a right-half-plane pole.
      - The capacitor goes to a node whose path to VOUT inverts, or the driver
        is made non-inverting, and a DC run shows the sign.
-     - Cc runs from VSENSE into the mirror's gate node D, whose path to VOUT
-       inverts once. tests/test_ldo_loop.py forces 20 nA into D and out of it
-       with the loop closed, and VOUT falls by 3.9 mV and rises by 3.9 mV.
-       The row phase_margin/schematic and the fault cc_deleted of
-       signoff/ldo.toml cover the loop.
+     - Cm runs from VSENSE to the pass gate G and Cs from VSENSE to the fold
+       node Q, and the path from each to VOUT inverts. tests/test_ldo_loop.py
+       forces 1 uA into G and into Q and out of them with the loop closed, at
+       no load and at 10 mA, and VOUT falls by about 0.1 mV when either is
+       pushed up and rises when it is pulled down. The row
+       phase_margin/schematic and the fault cm_deleted of signoff/ldo.toml
+       cover the loop.
    * - R16. The driver's minimum current is mirrored into the pass device
      - serious
      - A replica diode as the gate's only pull-up copies its minimum current
@@ -226,20 +243,22 @@ tran, psrr and start-up testbenches do not exist yet.
      - The minimum current flows in a low-impedance pull-up that is not
        mirrored, sized at ff and 125 C, with its worst-corner current in the
        budget.
-     - The pull-up xmu is a PMOS whose gate follows the gate node through the
-       source follower xmsf, about 0.6 V lower, so its current is not a copy of
-       the pass device's. The row vout/schematic holds VOUT at no load at every
-       corner. Row iq stands under ldo:spec:iq until the dc testbench exists.
+     - The pass gate's pull-up is the PMOS source xsrc of the folded flipped
+       follower, a current source whose current is not a copy of the pass
+       device's. The row vout/schematic holds VOUT at no load at every
+       corner. Row iq stands under ldo:spec:iq until the dc testbench exists,
+       and a scratch check read 53.0 uA at the worst corner.
    * - R17. 50 dB from VSENSE to the gate is too little for load regulation
      - serious
      - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
        125 C, so 50 dB gives 0.58 to 0.96 mV/mA against 0.5 mV/mA.
      - At least 60 dB, checked with an operating-point sweep over corners.
      - ldo:spec:load_reg, until the dc testbench exists. The stretch row
-       loop_gain_dc/schematic prints the loop gain at 10 Hz, 89.8 to 113.3 dB
-       over the short form. A scratch operating-point sweep, described in
-       doc/ldo.rst, read 63.2 dB or more from VSENSE to the gate between
-       10 uA and 1 mA.
+       loop_gain_dc/schematic prints the loop gain at 10 Hz, 87.9 dB or more
+       at 1 and 10 mA over the short form. With no load it falls to 35.0 dB
+       at ff_rbcs_cbcs and 125 C, which giesta:ldo:loop_gain_dc records. The
+       vout testbench's figures give 0.02 mV/mA or less between 10 uA and 1
+       or 10 mA.
    * - R18. The CI budget had no real margin
      - serious
      - With the measured run times instead of targets, the budget came to 56
@@ -247,9 +266,9 @@ tran, psrr and start-up testbenches do not exist yet.
      - The budget uses measured times, each bench is timed on its first
        schematic and extracted runs, and a projection past 50 minutes on 2
        cores reopens the plan before more benches are added.
-     - The regulator's first schematic runs are timed in doc/ldo.rst, and
-       CI's wall time is printed by .ci/run. The extracted runs stand under
-       ldo:\*.
+     - The schematic runs, the tran testbench's included, are timed in
+       doc/ldo.rst, and CI's wall time is printed by .ci/run. The extracted
+       runs stand under ldo:\*.
    * - R19. Moving the divider tap by one unit may not fail the VOUT row
      - minor
      - With 120 units, one unit moves VOUT to 1.2203 or 1.1803 V, inside the
@@ -259,6 +278,65 @@ tran, psrr and start-up testbenches do not exist yet.
        T21 on the schematic, and the row vout must fail. The ladder generator
        refuses more than 40 units (tests/test_ladder.py), and the default
        ladder has 40.
+
+Findings of the third review, of the output stage
+-------------------------------------------------
+
+The replica-diode driver of the first schematic failed the load step by
+volts, and the plan now names a folded flipped follower at the pass gate. A
+review of that change found R20 to R23, all serious.
+
+.. list-table:: Findings R20 to R23
+   :header-rows: 1
+   :widths: 16 8 28 28 20
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20. Power-up or dropout recovery may leave the first stage saturated
+       high
+     - serious
+     - Once the hold releases the gate with VOUT at 0 V, V1 sits at its top,
+       the control device is off, and the cascode pulls G down, so VOUT could
+       run past 1.32 V.
+     - The start-up testbench adds 1 us steps of VIN from 1.1 V and from 1.5 V
+       to 2.7 and 3.6 V under startup_peak.
+     - ldo:spec:startup_peak, until the pass gate's hold and the start-up
+       testbench exist
+   * - R21. Cutting the gate's PMOS source alone costs phase margin at no load
+     - serious
+     - Cs feeds the cascode's source, so Q has a pole at the cascode's gm over
+       Cs, while the zero of Cs sits at the control device's gm over Cs, and
+       their spacing follows the ratio of the two currents.
+     - The cascode's rest current stays at least 2.5 times the control
+       device's at every corner, and the two are cut together.
+     - The ratio is 2.86 or more over the 21 corners and temperatures at VIN
+       2.7, 3.3 and 3.6 V with no load (scratch operating points described in
+       doc/ldo.rst). The row phase_margin/schematic holds 47.8 deg or more with
+       no load, and the pole study places the poles at Q and VBC near 7.3 MHz
+       against the zero of Cs and Cm at 1.13 MHz.
+   * - R22. The CI budget left out the binding transient rows
+     - serious
+     - The start-up and load-step rows bind, and a start-up deck with a 5 ns
+       step took 153 s for one 1 ms ramp.
+     - Each start-up deck sets its step from the ramp, and the project's
+       transient rows run at the corners of the locked load-step rows in CI.
+     - The rows step_low and step_high run at tt_rtyp_ctyp, ss_rwcs_cwcs and
+       ff_rbcs_cbcs at three temperatures, and one run of the tran testbench
+       took 40.7 s on one core (doc/ldo.rst). The start-up testbench stands
+       under ldo:spec:startup_peak.
+   * - R23. With VSENSE left open, VOUT goes to VIN
+     - serious
+     - The divider pulls VSENSE to 0 V and the loop turns the pass device fully
+       on.
+     - A clamp that is off while VOUT equals VSENSE, and the project's binding
+       row sense_open.
+     - The clamp xclamp runs from VOUT into Q with its gate on VSENSE. The row
+       sense_open/schematic holds VOUT at 0.686 to 0.925 V with VSENSE open
+       over the short form, and the stretch row probe_agreement, 0.015 deg or
+       less, shows that the clamp adds no path around the probe.
 
 Cases of a second reading
 -------------------------
@@ -288,16 +366,19 @@ that the second reading suggested is only one way to meet it.
      - ldo:spec:startup_peak
    * - S2. The Miller capacitor on the pass gate cannot give both phase margin
        at no load and supply gain
-     - not built yet
+     - phase margin met on the schematic, supply gain not measured
      - At no load the pass device's gm of about 0.23 mS puts the output pole
        near 0.37 MHz and the right-half-plane zero near 0.52 MHz, and a loop
        slowed below 0.18 MHz for 45 deg leaves a supply gain of about -25 dB
        at 10 kHz and 0 dB at 1 MHz against limits of -40 dB and -20 dB.
      - The compensation gives 45 deg at no load and meets both supply-gain
        rows at once, shown on the schematic before layout.
-     - ldo:spec:phase_margin and giesta:ldo:supply_gain_10k
+     - The row phase_margin/schematic holds 47.8 deg or more with no load
+       over the short form. The supply gain stands under
+       giesta:ldo:supply_gain_10k and giesta:ldo:supply_gain_1m until the psrr
+       testbench exists.
    * - S3. Load release overshoots because 8 uA lifts the pass gate
-     - not built yet
+     - measured on the schematic, missed
      - When the load falls from 10 to 0.1 mA in 1 us, the gate of the 800 um
        pass device must rise about 0.5 V, but 8 uA x 1 us / 70 pF moves it
        only about 0.11 V against VOUT, and even 25 uA with all the spare
@@ -306,9 +387,12 @@ that the second reading suggested is only one way to meet it.
      - The overshoot for that step stays within its limit at every corner of
        the row, shown by the load-step testbench on the schematic before
        layout.
-     - giesta:ldo:overshoot
+     - The folded flipped follower lifts G with the PMOS source's 17.7 uA at
+       tt and 27 C. The binding row step_high/schematic holds VOUT at
+       1.2865 V or less, while the stretch row overshoot misses 60 mV at
+       the hot and slow corners, 86.5 mV at worst, under giesta:ldo:overshoot.
    * - S4. The MIM capacitors need almost twice the area limit
-     - not built yet
+     - budgeted on the schematic, no layout yet
      - Cc of 70 pF and C_out of 100 pF at 1.5 fF/um2 need about
        113,000 um2 of MIM, against a 60,000 um2 bounding box that holds at
        most 90 pF, and an unmet area row in the pending list blocks the
@@ -316,7 +400,9 @@ that the second reading suggested is only one way to meet it.
      - Cc and C_out are budgeted together so that their MIM fits the area
        row with the rest of the regulator, and phase margin and load step are
        shown with that total on the schematic before layout.
-     - giesta:ldo:area
+     - Cm, Cs and C_out come to 49.96 pF and all of the regulator's MIM to
+       58.98 pF, about 39,100 um2 of unit area. The area row stands under
+       giesta:ldo:area until the layout exists.
    * - S5. The bias block does not say whether its outputs source or sink
      - not built yet
      - The plan gives the bias block no port table or current direction, so

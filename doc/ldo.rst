@@ -3,9 +3,10 @@ Capless regulator
 
 The regulator ``ldo`` turns VIN of 2.7 to 3.6 V into a 1.2 V output from a
 0.6 V reference, for loads from 0 to 10 mA, with no capacitor outside the
-chip. Its dominant pole is inside the loop, at the first stage's output, and
-its output capacitor of 43 pF is on chip. This release holds the regulator's
-schematic, blocks/ldo.sch, and the constant-gm bias core inside it,
+chip. Its output capacitor of 41.9 pF is on chip. A folded flipped follower
+at the pass gate answers a load step by itself, and a slow first stage sets
+the output's DC level. This release holds the regulator's schematic,
+blocks/ldo.sch, and the constant-gm bias core inside it,
 blocks/bias_core.sch. There is no layout yet, so signoff holds the schematic
 netlist to each row of the specification as the item ROW/schematic.
 
@@ -27,76 +28,151 @@ Pins
    * - VOUT
      - regulated output, 1.2 V
    * - VSENSE
-     - sense input, which you tie to VOUT at the load
+     - sense input, which you tie to VOUT at the load. It draws the divider's
+       current and the control device's, about 14 uA.
 
-VSENSE is the only node where the loop senses the output. The divider's top
-and the compensation capacitor both connect to VSENSE, never to VOUT, so a
-loop probe between VOUT and VSENSE cuts every feedback path.
+VSENSE is the only node where the loop senses the output. The divider's top,
+the control device and both compensation capacitors that sense the output
+connect to VSENSE, never to VOUT, so a loop probe between VOUT and VSENSE
+cuts every feedback path. The only devices on VOUT are the pass device, the
+output capacitor and the open-sense clamp, which is off while VOUT equals
+VSENSE.
 
 Circuit
 -------
 
-The loop has three stages, after the architecture of "A Silicon
-Carbide Linear Voltage Regulator for High Temperature Applications", section
-4.2, made capless after "Current Feedback-Based High Load Current Low
-Drop-Out Voltage Regulator in 65-nm CMOS Technology", section 5.3.2.
+The loop follows the architecture of "A Silicon Carbide Linear Voltage
+Regulator for High Temperature Applications", section 4.2, made capless
+after "Current Feedback-Based High Load Current Low Drop-Out Voltage
+Regulator in 65-nm CMOS Technology", section 5.3.2.
 
 - The first stage is the PMOS common-centroid pair xpair (the primitive
-  pair_p, 32 um by 2 um a side, its well tied to its source) on a 1 uA tail,
-  with VREF on the side that feeds the mirror's input and the divider tap FB
-  on the output side. Its NMOS mirror xm3 and xm4 (40 um by 4 um each) takes
-  about 2 uA of its own on each side from the PMOS sources xu1 and xu2, and
-  both sides are cascoded by xm6 and xm5, so the two mirror devices see the
-  same drain voltage. The output node V1 carries 30 pF (cap_ldo_pole) in
-  series with 1.87 kohm of rppd (xr1).
-- The driver xmd is an NMOS common source (60 um by 1.5 um) whose load at
-  the pass gate G is the diode-connected replica xrep, two fingers of the
-  pass device's 80 (a ratio of 1 to 40), and the pull-up xmu. The gate of
-  xmu follows G through the source follower xmsf, about one VGS lower, so
-  xmu keeps a few microamperes at G at no load. Its current is not a copy of
-  the pass device's, so the divider does not have to sink it.
+  pair_p, 32 um by 2 um a side, its well tied to its source) on a tail of
+  two bias units, xt0 and xt1. VREF drives the side that feeds the mirror's
+  diode xm3, and the divider tap FB drives the side that feeds the mirror's
+  output xm4 (40 um by 4 um each). Their common drain is V1, the first
+  stage's output. C1 (xc1, the primitive cap_ldo_pole, 9.0 pF) from V1 to GND
+  holds the outer loop's dominant pole.
+- The output stage is a folded flipped follower at the pass gate G. The
+  control device xmc (PMOS, 20 um by 1 um) has its source and n-well on
+  VSENSE, its gate on V1 and its drain on the fold node Q. The sink xsink
+  (24 NMOS units of 4 um by 4 um) pulls more current out of Q than xmc
+  brings in. The NMOS cascode xcas (20 um by 1 um) from G down to Q carries
+  the difference, and the PMOS source xsrc (18 PMOS units of 4 um by 4 um)
+  carries the same current from VIN into G at rest. The cascode's gate VBC
+  is set by one bias unit xcbs into the long NMOS diode xcbd (1 um by 12 um).
 - The pass device xpass is the primitive pass_ldo, 848 um of sg13_hv_pmos
   at L 0.45 um, sized at ss and 125 C with VIN at 1.55 V.
 - The divider xlad is the primitive ladder_rppd, 40 rppd units of 1.2 by
   17.2 um with the tap FB at T20 (beta = 0.5) and about 8 uA at 1.2 V.
-- Cc, the primitive cap_ldo_cc (3.75 pF), runs from VSENSE into D, the
-  mirror's gate node. C_out, the primitive cap_ldo_out (43 pF), sits on VOUT.
+- Cm (xcm, cap_ldo_cm, 2.0 pF) runs from VSENSE to G, and Cs (xcs,
+  cap_ldo_cs, 6.0 pF) from VSENSE to Q. C_out (xco, cap_ldo_out, 41.9 pF)
+  sits on VOUT.
+- The clamp xclamp (PMOS, 10 um by 1 um) has its source and n-well on VOUT,
+  its gate on VSENSE and its drain on Q. It conducts only when VSENSE falls
+  well below VOUT.
 - The bias core xcore is a beta multiplier of unit devices (4 um by 4 um)
   on 420 um of rppd. Its start-up device turns off once the core runs, and
-  the start-up's pull-up then draws 68 nA or less.
-  Its outputs PB and NB bias every current source of the regulator in units
-  of about 1 uA. The local diodes xpc, xnc and xor set the gates of the PMOS
-  cascodes, the NMOS cascodes and the mirror's own current sources.
+  the start-up's pull-up then draws 68 nA or less. Its outputs PB and NB
+  bias every current source of the regulator in units of about 1 uA.
 
-The mirror's own current of 2 uA a side comes from the operating point of
-the pole study below (tt, 27 C, VIN 2.7 V), and the divider's 8 uA from the
-ladder testbench in doc/primitives.rst. The start-up's 68 nA is the largest
-over the corners in the bias core's characterisation decks of 2026-12-25,
-which are not in the repository.
+Each device of several unit widths is one kit instance with ng fingers, and
+no instance carries m=.
 
-The three capacitor arrays are cases of the cap_cmim array primitive in
-tests/cases/ldo.toml. The mirror and its cascodes are drawn from kit devices,
-because the mirror primitive ties its input device's gate to its own drain,
-while here the input device's gate D sits at the top of its cascode.
+How the output stage regulates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At DC the current into G is zero, so the cascode carries the PMOS source's
+current and the control device carries the sink's current less the
+cascode's. The control device's current does not change with the load, so
+its VSG does not change either, and VOUT sits one fixed VSG above V1. The
+first stage only has to hold V1, which moved by 1 mV between no load and
+10 mA in the pole study's operating point.
+
+When the load rises, VSENSE falls, the control device's current falls, the
+cascode's current rises, and G is pulled down without the first stage.
+When the load falls, the cascode's current falls and the PMOS source lifts
+G. G always sits above VSENSE, from 1.52 V at 10 mA and VIN 2.7 V to 3.10 V
+with no load at VIN 3.6 V at tt and 27 C, so the control device's drain
+cannot drive G directly, and the fold through Q and the cascode is needed.
+
+The drive at G is class A in both directions. G falls at most at the sink's
+current less the PMOS source's, about 5.5 uA at tt and 27 C, plus what Cm
+and Cs carry, and rises at most at the PMOS source's current, about
+17.7 uA. The cascode's current stays 2.86 times the control device's or
+more at every corner and temperature of the short form, which keeps the pole
+at Q well above the zero of Cs.
+
+.. list-table:: Branch currents with no load at tt, 27 C and VIN 2.7 V
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Branch
+     - Current
+     - Devices
+   * - PMOS source into G, and the cascode
+     - 17.7 uA
+     - xsrc, xcas
+   * - sink from Q
+     - 23.3 uA
+     - xsink
+   * - control device
+     - 5.5 uA
+     - xmc
+   * - divider
+     - 8 uA
+     - xlad
+   * - tail of the pair
+     - 2.0 uA
+     - xt0, xt1
+   * - cascode bias
+     - 1.0 uA
+     - xcbs, xcbd
+   * - bias core, the rest of the current into VIN
+     - 3.0 uA
+     - xcore
+   * - current into VIN
+     - 37.2 uA
+     -
+
+These currents come from an operating point of build/spice/ldo.spice as
+``make spice`` writes it at commit 5bf9924, run on 2026-12-25 in a scratch
+deck that is not in the repository. The same deck read 28.7 to 53.0 uA into
+VIN over the 21 corners and temperatures of the short form at VIN 2.7, 3.3
+and 3.6 V with no load, the most at ss_rbcs_cbcs, 125 C and 3.6 V.
+
+The divider's 8 uA comes from the ladder testbench in doc/primitives.rst,
+and the start-up's 68 nA is the largest over the corners in the bias core's
+characterisation decks of 2026-12-25, which are not in the repository.
+
+The four capacitor arrays are cases of the cap_cmim array primitive in
+tests/cases/ldo.toml. The mirror, the output stage and the clamp are drawn
+from kit devices.
 
 Compensation
 ------------
 
 The regulator holds all of its capacitance on chip, so its output cannot be
-the dominant pole. At no load the pass device carries only the divider's
-8 uA, and the output pole lies near 25 kHz. The dominant pole therefore sits
-at the first stage's output V1, and a compensation capacitor from VSENSE into
-the mirror gives a zero that returns the phase which the output pole takes.
+the dominant pole at every load. At no load the pass device carries only the
+divider's and the control device's current, about 14 uA, and C_out puts its
+pole near 100 kHz. At 10 mA the pass device's gm is about 100 times higher.
 
-The loop
-~~~~~~~~
+The loops
+~~~~~~~~~
 
-When you break the loop between VOUT and VSENSE, as the loop probe does, the
-signal runs from VSENSE through the ladder to its tap FB (beta = 0.5), through
-the PMOS pair into the NMOS mirror xm3 and xm4, and through the cascode xm5
-into V1. V1 drives the NMOS common-source driver xmd, whose drain is the pass
-gate G. The replica diode xrep and the pull-up xmu load G, and the pass device
-xpass drives VOUT. Three capacitors set the loop's poles and zeros.
+When you break the loop between VOUT and VSENSE, as the loop probe does, two
+paths run from VSENSE into the pass gate G.
+
+- The local loop enters the control device xmc at its source. Its current
+  passes through Q and the cascode xcas into G, and the pass device xpass
+  drives VOUT. Cm and Cs carry VSENSE's signal straight into G and Q. This
+  loop is fast and sets the crossover, 3.1 MHz at no load and 73 MHz at
+  10 mA at tt and 27 C.
+- The outer loop runs through the ladder to its tap FB (beta = 0.5), through
+  the pair and the mirror into V1, where C1 holds its slow pole, and on
+  through the gate of xmc into the same path. It sets the output's DC level.
+  Near 190 kHz its share of the loop gain falls below the local loop's,
+  which gives the loop gain a zero there.
 
 .. list-table:: Compensation capacitors at cap typ
    :header-rows: 1
@@ -105,56 +181,72 @@ xpass drives VOUT. Three capacitors set the loop's poles and zeros.
      - Cell
      - Value
      - Between
-   * - xc1 in series with xr1
-     - cap_ldo_pole and rppd
-     - 30.1 pF and 1.87 kohm
+     - Role
+   * - xc1
+     - cap_ldo_pole
+     - 9.0 pF
      - V1 and GND
-   * - xcc
-     - cap_ldo_cc
-     - 3.75 pF
-     - VSENSE and D, the mirror's gate node
+     - the outer loop's dominant pole
+   * - xcm
+     - cap_ldo_cm
+     - 2.0 pF
+     - G and VSENSE
+     - Miller capacitor across the pass device, which inverts. It splits the
+       poles of G and VOUT and gives the local loop a single-pole roll-off at
+       heavy load.
+   * - xcs
+     - cap_ldo_cs
+     - 6.0 pF
+     - Q and VSENSE
+     - feeds VSENSE's current into the cascode's low-impedance source, which
+       gives a zero near 1.1 MHz without loading G
    * - xco
      - cap_ldo_out
-     - 43.1 pF
+     - 41.9 pF
      - VOUT and GND
+     - output capacitor
 
-Cc and C_out together come to 46.85 pF, within the 50 pF of cap_cmim that
-the plan allows for them.
+Cm, Cs and C_out together come to 49.96 pF (2.01, 6.01 and 41.94 pF at cap
+typ), within the 50 pF of cap_cmim that the plan allows for them, and all
+of the regulator's MIM to 58.98 pF.
+
+Each capacitor that senses the output must bridge an inverting path, or it
+acts as a negative capacitance. Forcing G up moves VOUT down through the pass
+device. Forcing Q up lowers the cascode's current, which lets G rise, so
+VOUT also falls. tests/test_ldo_loop.py forces 1 uA into G and into Q and out
+of them with the loop closed, at no load and at 10 mA. VOUT falls by about
+0.1 mV when either node is pushed up and rises by about as much when it is
+pulled down.
+
+The values were chosen on the schematic with scratch sweeps of Cm, Cs and
+the output stage's currents at the short form's corners. A larger Cm and a
+smaller Cs raise the no-load phase margin and slow the load step, and more
+current in the output stage speeds the step at the cost of quiescent
+current. The control device's size sets its gm, and a larger device also
+speeds the step and lowers the no-load margin.
 
 Why this scheme
 ~~~~~~~~~~~~~~~
 
-Two earlier schemes failed in probes at tt and 27 C. The plan (giesta
-architecture, section Compensation) and the Design review of the plan
-(section Second review of the regulator, findings R14 to R16) record them.
-Miller compensation from VOUT to the pass gate gave -5 deg of phase margin at
-10 mA. A capacitor from VOUT into the mirror's diode node kept a loop closed
-around a probe at the divider tap, which read about 120 deg, while the same
-circuit broken at the pass gate read -52 deg and oscillated in a transient. A
-capacitor from VSENSE to V1 would not work either. The driver and the pass
-device each invert, so the path from V1 to VOUT does not invert, and the
-capacitor would act as a negative capacitance.
+The regulator's first schematic drove the gate with an NMOS common source
+into a 1/40 replica diode of the pass device, with a capacitor from VSENSE
+into the mirror's gate node. It held 49.6 deg of phase margin over the short
+form, but its pass current had to grow with the load through the slow first
+stage, and on a load step from 10 to 0.1 mA with a 1 us edge at tt and 27 C
+VOUT rose to 2.69 V and on the step back fell to 9 mV, in a scratch
+transient. Earlier probes recorded in the plan (giesta architecture, section
+Compensation) and the Design review of the plan (findings R14 to R16) failed
+as well. Miller compensation from VOUT to the gate behind three stages gave
+-5 deg at 10 mA, and a capacitor from VOUT into the mirror's diode node kept a
+loop closed around a probe at the divider tap, which read about 120 deg while
+the same circuit broken at the pass gate read -52 deg.
 
-xcc therefore starts at VSENSE, so that the probe between VOUT and VSENSE cuts
-it together with the divider. It enters the mirror's gate node D, whose path
-to VOUT inverts once. Its current is copied into X by xm4 and passes through
-xm5 into V1, so that the first stage's output current is
-(gm1 beta + s Cc) v(VSENSE) below the pole of D. This gives a left-half-plane
-zero at gm1 beta / Cc. Above the pole gm3 / (Cc + C_D), the Cc path's current
-stops rising. The mirror gets 2 uA of its own on each side from three
-current-source units, so gm3 is 42 uS and that pole lies about seven times
-above the zero. xc1 in series with xr1 sets the dominant pole at V1, and the
-zero of xr1 with xc1 returns phase near the crossover at 10 mA.
-
-The driver's minimum current flows in xmu, which is not a replica and so is
-not copied into the pass device (finding R16). Its gate H follows G through
-the source follower xmsf, so xmu acts as a low resistance at G. At no load it
-gives 20 of the 25 uS at G, which puts the gate pole at 4.6 MHz.
-
-The sign of the Cc path is checked at DC. Forcing a current into D moves D up
-and VOUT down, at no load and at 10 mA. The loop test
-test_forcing_the_capacitor_node_up_moves_vout_down checks this, so a change
-that makes the path from D to VOUT non-inverting fails it.
+The folded flipped follower answers the step locally, and every capacitor
+that senses the output starts at VSENSE. The first stage is a plain PMOS
+pair on an NMOS mirror, because V1 only sets the control device's gate. A
+cascoded first stage with its own mirror currents, as in the first
+schematic, drew about 6 uA more and in scratch runs left the operating
+point of some loads and corners unsolved.
 
 Poles and zeros
 ~~~~~~~~~~~~~~~
@@ -167,66 +259,72 @@ You run the pole-zero analysis on the schematic netlist with
 
 It runs ngspice on build/spice/ldo.spice at tt, res typ, cap typ and 27 C,
 with VIN at 2.7 V, VSENSE tied to VOUT and a load of 0, 1 and 10 mA sunk from
-VOUT. It reads the operating point of each device that sets a node, factors
-the loop gain into poles and zeros, and runs the loop probe between VOUT and
-VSENSE at the same points. It writes its decks and logs to
-build/study/poles. tests/test_poles.py runs the same analysis and checks that
-the model's unity-gain frequency lies within a factor of 2 of the probe's at
-each load.
+VOUT. It reads the operating point of each device of the loop, builds the
+loop's small-signal admittances, breaks them between VOUT and VSENSE as the
+probe does, factors the loop gain into poles and zeros, and runs the loop
+probe at the same points. It writes its decks and logs to build/study/poles.
+It refuses a netlist whose loop differs from the one it models, such as Cm
+moved from VSENSE to VOUT. tests/test_poles.py runs the same analysis and
+checks that the model's unity-gain frequency lies within a factor of 2 of
+the probe's at each load.
 
 The figures below come from that command, run on 2026-12-25 on
 build/spice/ldo.spice as make spice writes it from blocks/ldo.sch at
-commit d91ff05. Each pole and zero lies in the left half-plane unless the
-table says otherwise.
+commit 5bf9924. Each pole and zero lies in the left half-plane unless the
+table says otherwise. The poles are roots of one coupled polynomial, so a
+complex pair is named after both nodes whose own poles it joins.
 
 .. list-table:: Poles and zeros of the loop at tt, 27 C, VIN 2.7 V
    :header-rows: 1
 
    * - Pole or zero
      - No load
+     - 1 mA
      - 10 mA
-   * - dominant pole at V1
-     - 24.2 Hz
-     - 21.5 Hz
-   * - output pole at VOUT
-     - 25 kHz
-     - 831 kHz
-   * - Cc-path zero, near gm1 beta / Cc
-     - 205 kHz
-     - 204 kHz
-   * - diode pole at D, near gm3 / (Cc + C_D)
-     - 1.58 MHz
-     - 1.69 MHz
-   * - zero of xc1 and xr1
-     - 2.83 MHz
-     - 2.83 MHz
-   * - gate pole at G
-     - 4.61 MHz
-     - 107 MHz
-   * - tap pole at FB, single-pole fit of the ladder
-     - 32.4 MHz
-     - 32.4 MHz
-   * - zero where the Cc path passes the tap pole
-     - 34.8 MHz
-     - 34.8 MHz
-   * - zero of the mirror's Cdg
-     - 61.5 MHz, right half-plane
-     - 61.5 MHz, right half-plane
-   * - cascode pole at X
-     - 168 MHz
-     - 170 MHz
-   * - zero of the pass devices' Cdg
-     - 195 MHz, right half-plane
-     - 10.3 GHz, right half-plane
-   * - upper pole at V1
-     - 268 MHz
-     - 262 MHz
-   * - zero of the driver's Cdg
-     - 430 MHz, right half-plane
-     - 2.2 GHz, right half-plane
+   * - pole at V1
+     - 35.1 kHz
+     - 10.1 kHz, complex with G (quality factor 0.94)
+     - 4.35 kHz, complex with G (quality factor 1.06)
+   * - pole at G
+     - 96.4 kHz, complex with VOUT (quality factor 0.71)
+     - with V1
+     - with V1
+   * - pole at VOUT
+     - with G
+     - 1.68 MHz
+     - 6.1 MHz
+   * - zero where the local path takes over from the outer loop
+     - 188 kHz
+     - 188 kHz
+     - 188 kHz
+   * - zero of Cs and Cm
+     - 1.13 MHz
+     - 1.13 MHz
+     - 1.12 MHz
+   * - mirror pole at Y, and the zero beside it
+     - 5.76 and 5.79 MHz
+     - 5.76 and 5.79 MHz
+     - 5.71 and 5.79 MHz
+   * - poles at Q and VBC, a complex pair
+     - 7.3 MHz (quality factor 0.64)
+     - 7.37 MHz (quality factor 0.64)
+     - 7.4 MHz (quality factor 0.63)
+   * - zeros where Cm bypasses Q and VBC, a complex pair
+     - 14.2 MHz (quality factor 0.63)
+     - 14 MHz (quality factor 0.63)
+     - 14 MHz (quality factor 0.63)
+   * - tap pole at FB, single-pole fit of the ladder, and the zero beside it
+     - 30.5 MHz
+     - 30.5 MHz
+     - 30.5 MHz
+   * - zero of the pass devices' gm and Cdg - Cgd
+     - 1.47 GHz, right half-plane
+     - 4.97 GHz, right half-plane
+     - 14.2 GHz, right half-plane
    * - DC loop gain
-     - 105.9 dB
-     - 107.5 dB
+     - 66.4 dB
+     - 99.5 dB
+     - 113.7 dB
 
 .. list-table:: Model and loop probe at tt, 27 C, VIN 2.7 V
    :header-rows: 1
@@ -238,57 +336,154 @@ table says otherwise.
      - Model PM
      - Probe PM
    * - No load
-     - 589 kHz
-     - 590 kHz
-     - 1.00
-     - 56.1 deg
-     - 56.5 deg
+     - 3.23 MHz
+     - 3.09 MHz
+     - 1.05
+     - 50.3 deg
+     - 49.5 deg
    * - 1 mA
-     - 4.13 MHz
-     - 4.19 MHz
-     - 0.99
-     - 62.1 deg
-     - 62.3 deg
+     - 23.6 MHz
+     - 23.5 MHz
+     - 1.00
+     - 63.3 deg
+     - 64.8 deg
    * - 10 mA
-     - 12.6 MHz
-     - 13.0 MHz
-     - 0.97
-     - 60.8 deg
-     - 59.5 deg
+     - 73.5 MHz
+     - 73.1 MHz
+     - 1.01
+     - 85.1 deg
+     - 85.5 deg
 
-Above the output pole and the Cc-path zero the loop gain falls roughly as
-Cc gm_d R_G gm_pass / (s C1 C_O), where C1 is xc1 and C_O is C_out with Cc.
-The crossover therefore rises with the load through the driver's gain
-gm_d R_G and the pass device's gm.
+The DC loop gain is close to the pass device's gm over G's conductance,
+because VSENSE, held down by the outer loop, loads VOUT more heavily than
+VOUT's own conductance does. The poles of V1, G and VOUT lie at 100 kHz or
+below at every load except VOUT's at 1 and 10 mA, and two left-half-plane
+zeros give back about 180 deg. The first, near 190 kHz, is where the local
+path takes over from the outer loop. The second, near 1.1 MHz, is where the
+currents of Cs and Cm overtake the control device's gm. The mirror's and the
+tap's poles sit on zeros beside them and cancel. Most of the lag of the
+poles at Q and VBC near 7 MHz comes back through the two zeros near 14 MHz,
+where Cm's path around Q overtakes Cs's.
 
-At no load the dominant pole and the output pole take 178 deg at the
-crossover, and the Cc-path zero gives 71 deg back. The diode pole and the
-gate pole take another 28 deg, and the zero of xc1 and xr1 returns 12 deg.
-At 10 mA the Cc-path zero gives back 89 deg, and the diode pole and the zero
-of xc1 and xr1 nearly cancel. The zero of the mirror's Cdg then takes 12 deg,
-the gate pole 7 deg, the cascode pole at X 4 deg and the upper pole at V1
-3 deg.
+At no load VOUT's pole joins G's near 100 kHz, and the loop crosses at
+3.1 MHz, where Q and VBC still lag, so the margin is about 50 deg. At 10 mA
+the pass device's gm of 34 mS lifts VOUT's pole to 6 MHz, and the loop
+crosses at 73 MHz with a margin of 85 deg.
 
 How the model reads the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 PSP prints its intrinsic capacitances (cgg, cgd, cdd and the rest) apart from
 the gate overlaps (cgsol, cgdol) and the junctions (cjs, cjd), so the model
-adds them. PSP prints no gate-bulk overlap. An AC run on one device of xmd's
-size gave 221 fF of gate capacitance against 219 fF from the sum. A node's
-capacitance counts each device terminal on it, and a terminal on another node
-counts with that node's gain, as for the Miller capacitance of xmd at V1. G,
-VOUT and D are solved together, because the pass devices' Cdg couples G to
-VOUT and Cc loads VOUT through D.
+adds them. PSP prints no gate-bulk overlap, about 1 % of the gate's
+capacitance. For the first schematic's driver, a device of 60 um by 1.5 um,
+an AC run gave 221 fF of gate capacitance against 219 fF from the sum.
+
+The model builds each node's own conductance and capacitance and the
+transconductances between nodes, and computes the loop gain as the probe
+does, from the admittances that the break between VOUT and VSENSE sees. It
+solves Q and VBC together, because VBC follows Q through the cascode's Cgs.
+Leaving VBC out put the unity-gain frequency at 1 mA about 20 % high. It
+keeps VSENSE's input admittance (the ladder, xmc's source, Cs and Cm) and the
+return path from VOUT through the pass device's Cgd to G and through Cm to
+VSENSE, which moved the model by up to 8 % near 30 MHz.
 
 The r3_cmc model of rppd reports no capacitance, so the analysis measures one
-ladder unit's capacitance to the substrate in an AC run in the same deck
-(2.91 fF), and puts half of it at each end of every unit. For the resistance
-it takes r_dc, because an AC run on one unit gave r_dc and not r_ac. The tap
-is a single pole whose time constant matches the ladder's first moment, which
-lags the distributed ladder above about 30 MHz. The model leaves out the
-cascode bias node NC, which followed X by about a fifth of its swing at 10 mA
-and 10 MHz in an AC run, and the pole of the follower's node H.
+ladder unit's capacitance to the substrate in an AC run in the same deck, and
+puts half of it at each end of every unit. For the resistance it takes r_dc,
+because an AC run on one unit gave r_dc and not r_ac. The tap is a single
+pole whose time constant matches the ladder's first moment, which lags the
+distributed ladder above about 30 MHz.
+
+Load steps
+----------
+
+A load step from 0.1 to 10 mA in 1 us asks the pass device for 10 mA/us on
+about 42 pF. A linear loop whose pass current passed through the slow first
+stage could not follow it. The local loop follows it within tens of
+nanoseconds at heavy load, and the deviation comes mostly from the light-load
+end of each edge, where the pass device's gm and the local loop are slowest.
+
+The tran testbench steps the load from 0.1 to 10 mA at 5 us and back at
+25 us, each with a 1 us edge, at VIN 2.7 and 3.6 V. The project's binding rows
+step_low and step_high hold VOUT within 1.08 to 1.32 V through both edges,
+because a 1.2 V load must never see more than 10 % above or below its supply.
+The locked stretch rows undershoot and overshoot ask for 60 mV.
+
+.. list-table:: Load step on the schematic at VIN 2.7 V
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Lowest VOUT
+     - Highest VOUT
+     - Undershoot
+     - Overshoot
+   * - tt_rtyp_ctyp, -40 C
+     - 1.1509 V
+     - 1.2549 V
+     - 50.4 mV
+     - 53.6 mV
+   * - tt_rtyp_ctyp, 27 C
+     - 1.1427 V
+     - 1.2629 V
+     - 57.9 mV
+     - 62.3 mV
+   * - tt_rtyp_ctyp, 125 C
+     - 1.1276 V
+     - 1.2759 V
+     - 71.9 mV
+     - 76.3 mV
+   * - ss_rwcs_cwcs, -40 C
+     - 1.1472 V
+     - 1.2631 V
+     - 54.5 mV
+     - 61.3 mV
+   * - ss_rwcs_cwcs, 27 C
+     - 1.1385 V
+     - 1.2719 V
+     - 62.5 mV
+     - 70.8 mV
+   * - ss_rwcs_cwcs, 125 C
+     - 1.1225 V
+     - 1.2865 V
+     - 77.5 mV
+     - 86.5 mV
+   * - ff_rbcs_cbcs, -40 C
+     - 1.1544 V
+     - 1.2472 V
+     - 46.3 mV
+     - 46.5 mV
+   * - ff_rbcs_cbcs, 27 C
+     - 1.1468 V
+     - 1.2543 V
+     - 53.4 mV
+     - 54.2 mV
+   * - ff_rbcs_cbcs, 125 C
+     - 1.1326 V
+     - 1.2659 V
+     - 66.4 mV
+     - 66.9 mV
+
+At VIN 3.6 V each figure lies within 1.1 mV of its value at 2.7 V. The figures
+come from ``signoff run signoff/ldo.toml`` at commit 5bf9924 on 2026-12-25.
+The step is worst at ss_rwcs_cwcs and 125 C over the nine points of the row,
+with 33 mV left to the 1.32 V ceiling and 42 mV to the 1.08 V floor. The
+stretch rows miss at 8 of the 18 points for the undershoot and 12 for the
+overshoot.
+
+VSENSE left open
+----------------
+
+If the sense line is broken, the divider pulls VSENSE to 0 V, the control
+device turns off, and without the clamp the loop would turn the pass device
+fully on and drive VOUT to VIN. The clamp then sees VOUT as its VSG. Once it
+carries more than the sink's current less the PMOS source's, about 5.6 uA,
+into Q, the cascode's current
+falls below the PMOS source's, G rises, and VOUT settles near the clamp's
+threshold. The project's binding row sense_open holds VOUT at 1.32 V or less
+with VSENSE open at VIN 3.6 V, with no load and with 10 mA. In normal use
+VSENSE equals VOUT, the clamp's VSG is zero, and the probe agreement below
+shows that it adds no path around the probe.
 
 Verification
 ------------
@@ -303,7 +498,7 @@ and one testbench while you design with, for example,
 
 .. code-block:: sh
 
-   signoff sim signoff/ldo.toml stb --schematic --corner tt_rtyp_ctyp
+   signoff sim signoff/ldo.toml tran --schematic --corner tt_rtyp_ctyp
 
 ``make test`` runs the first. The configuration includes the locked rows of
 signoff/ldo.limits.toml and adds the following.
@@ -325,36 +520,48 @@ signoff/ldo.limits.toml and adds the following.
      - the same loop probed between VOUT and VSENSE and at the pass gate at
        tt, 27 C and VIN 2.7 V, for the stretch row probe_agreement (5 deg
        or less)
+   * - benches/tran.sp
+     - the load step from 0.1 to 10 mA and back with 1 us edges at VIN 2.7
+       and 3.6 V, for the binding rows step_low and step_high and the
+       locked stretch rows undershoot and overshoot, at the three corners of
+       those rows and three temperatures
+   * - benches/sense.sp
+     - VOUT with VSENSE open at VIN 3.6 V with no load and 10 mA, for the
+       binding row sense_open
    * - startup_peak
      - the project's binding row on peak VOUT at power-up (1.32 V or less),
        whose testbench is not written yet
-   * - faults cc_deleted and divider_skew
-     - Cc deleted from the schematic must fail phase_margin, and the divider
+   * - faults cm_deleted and divider_skew
+     - Cm deleted from the schematic must fail phase_margin, and the divider
        tap moved from T20 to T21 must fail vout
-   * - ``[spice] options = "rshunt=1e13"``
-     - 10 Tohm from every node to ground. Without it a Newton step can leave
-       an internal node of the kit's rppd model with no conductance, and
-       some mismatch samples fell back to a transient operating point with
-       VOUT at 0 V.
+   * - ``[spice] options = "rshunt=1e13 noopiter"``
+     - 10 Tohm from every node to ground, and gmin stepping from the start of
+       every operating point. Without the shunt a Newton step can leave an
+       internal node of the kit's rppd model with no conductance. A cold
+       Newton solve of the regulator fails at every point, and gmin stepping
+       that starts where it failed left one load at ss_rbcs_cbcs and -40 C
+       unsolved once Cm was deleted, which voided the fault's run.
 
 The load in the regulator testbenches is a current sink that turns into a
-resistor below 100 mV, so that an operating point search cannot pull VOUT
-far below 0 V.
+resistor below 100 mV, so that an operating point search or a collapsing
+output cannot pull VOUT far below 0 V.
 
 tests/test_ldo_loop.py runs both probes at tt, 27 C and VIN 2.7 V and holds
-them to 5 deg at each load. It also adds 3 pF from VOUT into D, a path the
-VSENSE probe cannot cut, and checks that the probes then part by more than
-5 deg (36 to 51 deg in its run). Its sign check forces 20 nA into D and out
-of it with the loop closed. VOUT falls by 3.9 mV when D is pushed up and
-rises by 3.9 mV when it is pulled down, at no load and at 10 mA.
-tests/test_ldo_schematic.py netlists the schematic and checks its pins, its
-primitives and that no ideal element or m= is in it.
+them to 5 deg at each load. It also adds 2 pF from VOUT into G or into Q,
+paths that the VSENSE probe cannot cut, and checks that the probes then part
+by more than 5 deg (2.2, 10.1 and 33.4 deg at 0, 1 and 10 mA with G, 11.1,
+8.7 and 2.7 deg with Q, in its run on 2026-12-25). It forces current into
+G and Q for the sign check above. tests/test_ldo_schematic.py netlists the
+schematic and checks its pins, its primitives, that only the pass device,
+C_out and the clamp reach VOUT, and that no ideal element or m= is in it.
+tests/test_tran_bench.py and tests/test_sense_bench.py run the two new
+testbenches on stand-ins whose figures are worked out by hand.
 
 Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` at commit
-d91ff05 on 2026-12-25, over the seven corners of the short form at -40, 27
+5bf9924 on 2026-12-25, over the seven corners of the short form at -40, 27
 and 125 C, and 40 mismatch samples at tt and 27 C. The verdict was SIGNOFF
 OPEN, with every miss in signoff/pending.
 
@@ -367,88 +574,104 @@ OPEN, with every miss in signoff/pending.
      - On the schematic
    * - vout
      - 1.176 to 1.224 V
-     - 1.1995 to 1.2001 V
+     - 1.1988 to 1.2022 V
    * - vout_mismatch
      - 1.176 to 1.224 V
-     - 1.1873 to 1.2196 V
+     - 1.1935 to 1.2069 V
    * - phase_margin
      - 45 deg or more
-     - 49.6 deg at least, at ff_rbcs_cbcs and 125 C with no load
+     - 47.8 deg at least, at ff_rbcs_cbcs and -40 C with no load at VIN 3.6 V
+   * - step_low
+     - 1.08 V or more
+     - 1.1225 V at least, at ss_rwcs_cwcs and 125 C at VIN 2.7 V
+   * - step_high
+     - 1.32 V or less
+     - 1.2865 V at most, at ss_rwcs_cwcs and 125 C at VIN 2.7 V
+   * - sense_open
+     - 1.32 V or less
+     - 0.686 to 0.925 V, the highest at ss_rbcs_cbcs and -40 C
    * - gain_margin (stretch)
      - 10 dB or more
-     - 7.8 dB at least, at ff_rbcs_cbcs and -40 C with 10 mA, missed
+     - not measured, because the phase stays above -180 deg up to 100 MHz
+       at every point (least -170.8 deg)
    * - ugf (stretch)
      - none
-     - 0.23 to 17.6 MHz
+     - 2.20 to 87.6 MHz
    * - loop_gain_dc (stretch)
      - none
-     - 89.8 to 113.3 dB
+     - 35.0 to 116.6 dB, the least at no load at ff_rbcs_cbcs and 125 C,
+       87.9 dB or more at 1 and 10 mA
    * - phase_margin_100p (stretch)
      - 45 deg or more
-     - 31.8 deg at least, at ff_rbcs_cbcs and 125 C, missed
+     - 30.4 deg at least, at ss_rbcs_cbcs and 125 C, missed
+   * - undershoot (stretch)
+     - 60 mV or less
+     - 45.6 to 77.5 mV, missed at ss_rwcs_cwcs and 125 C
+   * - overshoot (stretch)
+     - 60 mV or less
+     - 45.8 to 86.5 mV, missed at ss_rwcs_cwcs and 125 C
    * - probe_agreement (stretch)
      - 5 deg or less
-     - below 0.001 deg at 0, 1 and 10 mA
-   * - fault cc_deleted
+     - 0.015 deg or less at 0, 1 and 10 mA
+   * - fault cm_deleted
      - phase_margin must fail
-     - caught, 3.4 deg at ss_rbcs_cbcs and 27 C
+     - caught
    * - fault divider_skew
      - vout must fail
-     - caught, 1.1424 to 1.1430 V
+     - caught
 
-At tt, 27 C and VIN 2.7 V both probes read 56.5 deg at 0.59 MHz with no
-load, 62.3 deg at 4.19 MHz at 1 mA, and 59.5 deg at 13.0 MHz at 10 mA
-(tests/test_ldo_loop.py).
+The phase margin at 1 mA is 60.0 deg or more and at 10 mA 82.7 deg or more
+over the short form. At tt, 27 C and VIN 2.7 V both probes read 49.5 deg at
+3.09 MHz with no load, 64.8 deg at 23.5 MHz at 1 mA, and 85.5 deg at
+73.1 MHz at 10 mA (tests/test_ldo_loop.py). In the fault cm_deleted of the
+same run, every one of the 126 points without the 100 pF missed 45 deg, at
+8.3 to 38.0 deg.
 
-The testbenches took these wall times with ``signoff sim signoff/ldo.toml
-BENCH --schematic -j 2`` on 2026-12-25, on a machine whose other cores were
-busy: vout 101 s for its 21 runs and 40 samples, stb 63 s for its 21 runs,
-and probes 4 s.
+The whole run took 154 s of wall time with ``-j 6`` on 2026-12-25, 111 s
+for the rows and 42 s for the two faults, on a machine whose other cores
+were busy. One run of the tran testbench, both VIN points at tt and 27 C,
+took 40.7 s on one core.
 
 Checks outside the testbenches
 ------------------------------
 
 The rows load_reg, line_reg, dropout and iq have no testbench yet. These
-figures come from scratch ngspice decks on build/spice/ldo.spice that are
-not in the repository, run on 2026-12-25. They are design checks, not
-sign-off figures.
+figures come from scratch ngspice decks on build/spice/ldo.spice at commit
+5bf9924 that are not in the repository, run on 2026-12-25. They are design
+checks, not sign-off figures.
 
-- The current into VIN with no load was 24.2 to 39.4 uA over the 21 corners
-  and temperatures at VIN 2.7, 3.3 and 3.6 V, and 29.0 uA at tt, 27 C and
-  2.7 V. The highest was at ss_rbcs_cbcs, -40 C and 3.6 V.
-- At 10 mA, with VIN swept down from 2.7 V, VOUT first fell 2 % below its
-  value at 2.7 V at a dropout of 260 to 355 mV at tt and 27 C, ss_rwcs_cwcs
-  and -40 C, ss_rwcs_cwcs and 125 C, and ff_rbcs_cbcs and 125 C, the most
-  at ss_rwcs_cwcs and 125 C.
-- Between 10 uA and 1 mA of load the gate moved by 63.2 dB or more times the
-  change of VOUT over the 21 corners and temperatures at VIN 2.7 and 3.6 V,
-  the least at ff_rwcs_cwcs and 125 C, which is the gain from VSENSE to the
-  gate that sets load regulation at 1 mA. VOUT fell by 0.21 mV/mA or less
-  over that step.
-- With VREF at 0 V the driver lets the gate rise to VIN less 0.003 to 0.27 V.
-  At VIN 1.55 V and 10 mA the driver pulls the gate down to 0.23 V at ss and
-  0.40 V at ff and 125 C, not to the 0.05 V that the plan asks for, because
-  the replica diode's current grows with its gate voltage. The pass device
-  was sized with margin, so dropout holds.
+- The current into VIN with no load was 28.7 to 53.0 uA over the 21 corners
+  and temperatures at VIN 2.7, 3.3 and 3.6 V, the most at ss_rbcs_cbcs,
+  125 C and 3.6 V, against the row's 60 uA.
+- At 10 mA, with VIN swept down from 2.7 V in 5 mV steps, VOUT first fell
+  2 % below its value at 2.7 V at a dropout of 178 to 314 mV over the 21
+  corners and temperatures, the most at ss_rbcs_cbcs and 125 C. The pass
+  gate was then at 0.075 to 0.13 V.
+- From the vout testbench's figures of the signoff run, load regulation
+  was 0.02 mV/mA or less and line regulation 0.05 mV/V or less over the 21
+  corners and temperatures. Those figures are printed to 6 digits, so they
+  resolve 10 uV.
 
 Known limits
 ------------
 
-- On a load step from 10 to 0.1 mA with a 1 us edge at tt and 27 C, VOUT
-  rose to 2.69 V, close to VIN, and on the step back it fell to 9 mV, in a
-  scratch transient. The gate rose by 0.34 V in the first microsecond
-  against the 0.5 V that the plan asks for. After that V1 slews at about
-  1 uA over 30 pF, the tail current over xc1, and holds the driver on. The
-  load-step boosters at V1 and the tran testbench are not built yet, and the
-  undershoot and overshoot rows stand in signoff/pending.
-- The mirror's own current sources xu1 and xu2 sit at the edge of saturation,
-  so each side gets 2 uA from three units instead of 3 uA. A longer xpc would
-  give them more headroom, but it raised the scratch dropout at ss and 125 C
-  from 355 to 381 mV.
-- The worst mismatch sample lies 4.4 mV inside the vout window.
+- The current into VIN is budgeted at 49 uA at the worst corner in the plan.
+  The output stage carries 17.7 and 5.5 uA instead of the budget's 10 and
+  4 uA, so that the load step keeps its margin at ss and 125 C, and the worst
+  corner reads 53.0 uA in the scratch check above.
+- The loop gain at 10 Hz with no load falls to 35.0 dB at ff_rbcs_cbcs and
+  125 C, below the 60 dB that the plan names for every load. The 1 mA point,
+  which sets load regulation, reads 87.9 dB or more.
+- The load step misses the 60 mV stretch rows at the hot and slow corners,
+  while it holds the binding window of 1.08 to 1.32 V.
+- The pass gate's hold at power-up and the start-up testbench are not built
+  yet, so row startup_peak stands in signoff/pending.
+- The worst mismatch sample lies 17.1 mV inside the vout window.
 - ngspice takes a node named GND as ground even inside a subcircuit, so the
   regulator's and the bias core's GND pins are joined to the deck's ground
   whatever you connect to them.
 - The second probe runs in benches/probes.py on a copy of the regulator's
   netlist in which the pass device's gate is moved to a net of its own. It
   is not a second schematic, so it cannot drift from blocks/ldo.sch.
+- The stb testbench sweeps to 100 MHz, and the loop crosses at up to
+  87.6 MHz at 10 mA. A crossing above the sweep voids its run.
