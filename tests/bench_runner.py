@@ -32,6 +32,15 @@ def bench_body(deck, old, new):
     return [line.replace(old, new) for line in lines if line.strip().lower() != ".end"]
 
 
+def edited_body(deck, root, edits=()):
+    """Return a bench's lines as bench_body does, with $ROOT set and each edit (old, new) made where it is found."""
+    body = "\n".join(bench_body(deck, "$ROOT", str(root)))
+    for old, new in edits:
+        assert old in body, f"the deck has no {old!r}"
+        body = body.replace(old, new)
+    return body.split("\n")
+
+
 def simulate(folder, title, header, body):
     """Run a bench body under its model and cell lines in one ngspice thread and return what it printed."""
     shutil.copy(kit_ngspice() / ".spiceinit", folder / ".spiceinit")

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from benches.post import stb
-from bench_runner import bench_body, run_post_script, simulate
+from bench_runner import edited_body, run_post_script, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "stb.sp"
@@ -107,13 +107,9 @@ def hand_margins(vin, load, capacitor):
 
 def run_deck(folder, stand_in=STAND_IN, edits=()):
     """Run the loop gain testbench on a stand-in, with edits of its lines, and return the ngspice result."""
-    body = "\n".join(bench_body(DECK, "$ROOT", str(ROOT)))
-    for old, new in edits:
-        assert old in body, f"the deck has no {old!r}"
-        body = body.replace(old, new)
     start = time.monotonic()
     result = simulate(folder, "loop gain testbench on a stand-in", [".param vdd = 3.3", *stand_in.split("\n")],
-                      body.split("\n"))
+                      edited_body(DECK, ROOT, edits))
     print(f"loop gain testbench: exit {result.status} in {time.monotonic() - start:.2f} s")
     assert not result.failed, result.output[-2000:]
     return result

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_runner import bench_body, simulate
+from bench_runner import edited_body, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "tran.sp"
@@ -90,12 +90,9 @@ def seconds(text):
 
 def run(folder, stand_in=STAND_IN, edits=()):
     """Run the load step testbench on a stand-in, with edits of its lines, and return its result."""
-    body = "\n".join(bench_body(DECK, "$ROOT", str(ROOT)))
-    for old, new in edits:
-        assert old in body, f"the deck has no {old!r}"
-        body = body.replace(old, new)
     start = time.monotonic()
-    result = simulate(folder, "load step testbench on a stand-in", [".param vdd = 3.3", *stand_in], body.split("\n"))
+    result = simulate(folder, "load step testbench on a stand-in", [".param vdd = 3.3", *stand_in],
+                      edited_body(DECK, ROOT, edits))
     print(f"load step testbench: exit {result.status} in {time.monotonic() - start:.2f} s")
     for name in FIGURES:
         print(f"  {name} = {result.figures.get(name)}")
