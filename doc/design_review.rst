@@ -401,7 +401,7 @@ that the second reading suggested is only one way to meet it.
        row with the rest of the regulator, and phase margin and load step are
        shown with that total on the schematic before layout.
      - Cm, Cs and C_out come to 49.96 pF and all of the regulator's MIM to
-       58.98 pF, about 39,100 um2 of unit area. The area row stands under
+       58.98 pF, about 39,150 um2 of unit area. The area row stands under
        giesta:ldo:area until the layout exists.
    * - S5. The bias block does not say whether its outputs source or sink
      - not built yet
