@@ -161,7 +161,7 @@ def test_forcing_a_capacitor_node_up_moves_vout_down(tmp_path, node, load):
           f"VOUT {down[1]:.9f} / {rest[1]:.9f} / {up[1]:.9f} V for -1 / 0 / +1 uA into {node}")
     assert down[0] < rest[0] < up[0]
     assert down[1] > rest[1] > up[1]
-    assert rest[1] - up[1] > 1e-6
+    assert rest[1] - up[1] > 5e-5
 
 
 def test_forced_node_without_its_capacitor_fails(monkeypatch, tmp_path):

@@ -35,9 +35,11 @@ INSTANCES = {
     "xco": ("cap_ldo_out", ["VOUT", "GND"]),
 }
 
-# Instances that may reach VOUT. Every other path from the output starts at
-# VSENSE, so that the loop probe between VOUT and VSENSE cuts it.
-ON_VOUT = ("xpass", "xco", "xclamp")
+# Instances that may reach VOUT and the pins, counted from 1, that may sit on
+# it: the pass device's drain, C_out's top and the clamp's source and well.
+# Every other path from the output starts at VSENSE, so that the loop probe
+# between VOUT and VSENSE cuts it.
+ON_VOUT = {"xpass": (3,), "xco": (1,), "xclamp": (3, 4)}
 
 # Nets left open on purpose besides the ladder's taps
 OPEN_NETS = ("NCORE",)
@@ -170,8 +172,11 @@ def problems(text):
 
     # Refuse a path from VOUT that bypasses VSENSE
     for words in top.elements:
-        if "VOUT" in nodes_and_model(words)[0] and words[0].lower() not in ON_VOUT:
-            found.append(f"{words[0]} reaches VOUT, where only {', '.join(ON_VOUT)} may: {' '.join(words)}")
+        pins = tuple(index for index, node in enumerate(nodes_and_model(words)[0], start=1) if node == "VOUT")
+        allowed = ON_VOUT.get(words[0].lower(), ())
+        if any(pin not in allowed for pin in pins):
+            found.append(f"{words[0]} reaches VOUT at pin {', '.join(map(str, pins))}, where only "
+                         f"{', '.join(f'{name} at {list(at)}' for name, at in ON_VOUT.items())} may: {' '.join(words)}")
     return found
 
 
@@ -289,8 +294,9 @@ def test_hand_made_regulator_passes():
     (swapped("xpair VREF FB Y V1 tail tail pair_p", "xpair FB VREF Y V1 tail tail pair_p"),
      "xpair port 1 of pair_p is on FB, not VREF"),
     (swapped("xcm G VSENSE cap_ldo_cm", "xcm G VOUT cap_ldo_cm"), "xcm port 2 of cap_ldo_cm is on VOUT, not VSENSE"),
-    (swapped("xcs Q VSENSE cap_ldo_cs", "xcs Q VOUT cap_ldo_cs"), "xcs reaches VOUT, where only"),
-    (swapped("xmc Q V1 VSENSE VSENSE", "xmc Q V1 VOUT VOUT"), "xmc reaches VOUT, where only"),
+    (swapped("xcs Q VSENSE cap_ldo_cs", "xcs Q VOUT cap_ldo_cs"), "xcs reaches VOUT at pin 2, where only"),
+    (swapped("xmc Q V1 VSENSE VSENSE", "xmc Q V1 VOUT VOUT"), "xmc reaches VOUT at pin 3, 4, where only"),
+    (swapped("xclamp Q VSENSE VOUT VOUT", "xclamp Q VOUT VOUT VOUT"), "xclamp reaches VOUT at pin 2, 3, 4, where only"),
     (swapped("xco VOUT GND cap_ldo_out\n", ""), "the regulator has no instance xco of cap_ldo_out"),
     (swapped("xc1 V1 GND cap_ldo_pole", "xc1 V1 GND cap_ldo_cs"), "xc1 is an instance of cap_ldo_cs, not cap_ldo_pole"),
     (swapped("xco VOUT GND cap_ldo_out", "xco VOUT GND cap_ldo_out\nxco2 VOUT GND cap_ldo_out"),
@@ -307,7 +313,7 @@ def test_hand_made_regulator_passes():
     ("", "the netlist has no .subckt ldo"),
 ], ids=["pin_order", "plain_resistor", "current_source_in_core", "plain_capacitor_in_primitive", "m_on_kit_device",
         "m_on_primitive", "m_inside_primitive", "pair_inputs_swapped", "cm_on_vout", "cs_on_vout",
-        "control_device_on_vout", "missing_output_cap",
+        "control_device_on_vout", "clamp_gate_on_vout", "missing_output_cap",
         "wrong_cap_cell", "repeated_cap", "open_tap_on_feedback", "open_taps_shared", "mistyped_net", "port_count",
         "missing_definition", "missing_ends", "commented_top", "binary", "empty"])
 def test_each_fault_is_named(text, named):
