@@ -325,7 +325,7 @@ review of that change found R20 to R23, all serious.
        transient rows run at the corners of the locked load-step rows in CI.
      - The rows step_low and step_high run at tt_rtyp_ctyp, ss_rwcs_cwcs and
        ff_rbcs_cbcs at three temperatures, and one run of the tran testbench
-       took 40.7 s on one core (doc/ldo.rst). The start-up testbench stands
+       took 24 to 31 s on one core in scratch runs (doc/ldo.rst). The start-up testbench stands
        under ldo:spec:startup_peak.
    * - R23. With VSENSE left open, VOUT goes to VIN
      - serious

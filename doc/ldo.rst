@@ -155,7 +155,8 @@ Compensation
 The regulator holds all of its capacitance on chip, so its output cannot be
 the dominant pole at every load. At no load the pass device carries only the
 divider's and the control device's current, about 14 uA, and C_out puts its
-pole near 100 kHz. At 10 mA the pass device's gm is about 100 times higher.
+pole near 100 kHz. At 10 mA the pass device's gm is about 100 times higher
+(0.334 and 34.4 mS in the pole study below).
 
 The loops
 ~~~~~~~~~
@@ -383,10 +384,12 @@ The model builds each node's own conductance and capacitance and the
 transconductances between nodes, and computes the loop gain as the probe
 does, from the admittances that the break between VOUT and VSENSE sees. It
 solves Q and VBC together, because VBC follows Q through the cascode's Cgs.
-Leaving VBC out put the unity-gain frequency at 1 mA about 20 % high. It
-keeps VSENSE's input admittance (the ladder, xmc's source, Cs and Cm) and the
+Leaving VBC out put the unity-gain frequency at 1 mA about 20 % high in a
+scratch variant of the study, which is not in the repository. It keeps
+VSENSE's input admittance (the ladder, xmc's source, Cs and Cm) and the
 return path from VOUT through the pass device's Cgd to G and through Cm to
-VSENSE, which moved the model by up to 8 % near 30 MHz.
+VSENSE, which moved the model by up to 8 % near 30 MHz in another such
+variant.
 
 The r3_cmc model of rppd reports no capacitance, so the analysis measures one
 ladder unit's capacitance to the substrate in an AC run in the same deck, and
@@ -400,9 +403,15 @@ Load steps
 
 A load step from 0.1 to 10 mA in 1 us asks the pass device for 10 mA/us on
 about 42 pF. A linear loop whose pass current passed through the slow first
-stage could not follow it. The local loop follows it within tens of
-nanoseconds at heavy load, and the deviation comes mostly from the light-load
-end of each edge, where the pass device's gm and the local loop are slowest.
+stage could not follow it. The local loop crosses at 73 MHz at 10 mA, and
+the deviation comes from the light-load end of each edge, where the pass
+device's gm and the local loop are slowest. At tt, 27 C and VIN 2.7 V the
+lowest VOUT came 39 ns after the load began to rise from 0.1 mA, and the
+highest just as it came back down to 0.1 mA, at 26.0 us. VOUT then swung
+once to 1.188 V and settled, within 0.2 mV of its final value 4.0 us
+after each edge ended. These times come from scratch runs of benches/tran.sp on
+build/spice/ldo.spice at commit 5bf9924 that wrote the waveform, on
+2026-12-25.
 
 The tran testbench steps the load from 0.1 to 10 mA at 5 us and back at
 25 us, each with a 1 us edge, at VIN 2.7 and 3.6 V. The project's binding rows
@@ -467,7 +476,11 @@ The locked stretch rows undershoot and overshoot ask for 60 mV.
 At VIN 3.6 V each figure lies within 1.1 mV of its value at 2.7 V. The figures
 come from ``signoff run signoff/ldo.toml`` at commit 5bf9924 on 2026-12-25.
 The step is worst at ss_rwcs_cwcs and 125 C over the nine points of the row,
-with 33 mV left to the 1.32 V ceiling and 42 mV to the 1.08 V floor. The
+with 33 mV left to the 1.32 V ceiling and 42 mV to the 1.08 V floor. Scratch
+runs of the same testbench at the other four corners of the short form and
+the three temperatures, on 2026-12-25 at commit 5bf9924, read 1.1231 V at
+least and 1.2829 V at most, both at ff_rwcs_cwcs and 125 C, so
+ss_rwcs_cwcs and 125 C is also the worst of all 21 points. The
 stretch rows miss at 8 of the 18 points for the undershoot and 12 for the
 overshoot.
 
@@ -629,8 +642,9 @@ same run, every one of the 126 points without the 100 pF missed 45 deg, at
 
 The whole run took 154 s of wall time with ``-j 6`` on 2026-12-25, 111 s
 for the rows and 42 s for the two faults, on a machine whose other cores
-were busy. One run of the tran testbench, both VIN points at tt and 27 C,
-took 40.7 s on one core.
+were busy. In the scratch runs above, one run of the tran testbench, both
+VIN points at one corner and temperature, took 24 to 31 s on one core, six
+runs at a time.
 
 Checks outside the testbenches
 ------------------------------
