@@ -31,9 +31,21 @@ T {Pass device, divider and capacitors} 4400 -700 0 0 0.4 0.4 {}
 C {pass_ldo.sym} 4550 -450 0 0 {name=xpass}
 C {ladder_rppd.sym} 4950 0 0 0 {name=xlad}
 C {cap_ldo_out.sym} 4550 350 0 0 {name=xco}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 250 0 0 {name=xcas2 w=20u l=1u ng=2 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -550 0 0 {name=xpbs w=48u l=8u ng=6 model=sg13_hv_pmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -250 0 0 {name=xnbs w=4u l=4u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2550 -550 0 0 {name=xbs2 w=4u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 -250 0 0 {name=xbd2a w=1u l=12u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2550 250 0 0 {name=xbd2b w=1u l=12u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 -550 0 0 {name=xt1 w=4u l=4u ng=1 model=sg13_hv_pmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -550 0 0 {name=xsrc w=72u l=4u ng=18 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1150 -550 0 0 {name=xsrc w=864u l=8u ng=108 model=sg13_hv_pmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 -250 0 0 {name=xcas w=20u l=1u ng=2 model=sg13_hv_nmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -158,6 +170,30 @@ N 4550 -60 4550 -80 {}
 N 4550 60 4550 80 {}
 N 4250 -60 4250 -80 {}
 N 4250 60 4250 80 {}
+N 2220 220 2220 200 {}
+N 2180 250 2160 250 {}
+N 2220 280 2220 300 {}
+N 2220 250 2300 250 {}
+N 2220 -520 2220 -500 {}
+N 2180 -550 2160 -550 {}
+N 2220 -580 2220 -600 {}
+N 2220 -550 2300 -550 {}
+N 2220 -280 2220 -300 {}
+N 2180 -250 2160 -250 {}
+N 2220 -220 2220 -200 {}
+N 2220 -250 2300 -250 {}
+N 2570 -520 2570 -500 {}
+N 2530 -550 2510 -550 {}
+N 2570 -580 2570 -600 {}
+N 2570 -550 2650 -550 {}
+N 2570 -280 2570 -300 {}
+N 2530 -250 2510 -250 {}
+N 2570 -220 2570 -200 {}
+N 2570 -250 2650 -250 {}
+N 2570 220 2570 200 {}
+N 2530 250 2510 250 {}
+N 2570 280 2570 300 {}
+N 2570 250 2650 250 {}
 C {lab_pin.sym} -550 -100 1 0 {name=l1 lab=VIN}
 C {lab_pin.sym} -550 100 3 0 {name=l2 lab=GND}
 C {lab_pin.sym} -430 -30 0 1 {name=l3 lab=PB}
@@ -236,10 +272,10 @@ C {lab_pin.sym} 510 -550 0 0 {name=l171 lab=PB}
 C {lab_pin.sym} 570 -600 1 0 {name=l172 lab=VIN}
 C {lab_pin.sym} 650 -550 0 1 {name=l173 lab=VIN}
 C {lab_pin.sym} 1170 -500 3 0 {name=l174 lab=G}
-C {lab_pin.sym} 1110 -550 0 0 {name=l175 lab=PB}
+C {lab_pin.sym} 1110 -550 0 0 {name=l175 lab=PBS}
 C {lab_pin.sym} 1170 -600 1 0 {name=l176 lab=VIN}
 C {lab_pin.sym} 1250 -550 0 1 {name=l177 lab=VIN}
-C {lab_pin.sym} 1170 -300 1 0 {name=l178 lab=G}
+C {lab_pin.sym} 1170 -300 1 0 {name=l178 lab=C2}
 C {lab_pin.sym} 1110 -250 0 0 {name=l179 lab=VBC}
 C {lab_pin.sym} 1170 -200 3 0 {name=l180 lab=Q}
 C {lab_pin.sym} 1250 -250 0 1 {name=l181 lab=GND}
@@ -267,3 +303,27 @@ C {lab_pin.sym} 4550 -80 1 0 {name=l202 lab=G}
 C {lab_pin.sym} 4550 80 3 0 {name=l203 lab=VSENSE}
 C {lab_pin.sym} 4250 -80 1 0 {name=l204 lab=Q}
 C {lab_pin.sym} 4250 80 3 0 {name=l205 lab=VSENSE}
+C {lab_pin.sym} 2220 200 1 0 {name=l206 lab=G}
+C {lab_pin.sym} 2160 250 0 0 {name=l207 lab=VB2}
+C {lab_pin.sym} 2220 300 3 0 {name=l208 lab=C2}
+C {lab_pin.sym} 2300 250 0 1 {name=l209 lab=GND}
+C {lab_pin.sym} 2220 -500 3 0 {name=l210 lab=PBS}
+C {lab_pin.sym} 2160 -550 0 0 {name=l211 lab=PBS}
+C {lab_pin.sym} 2220 -600 1 0 {name=l212 lab=VIN}
+C {lab_pin.sym} 2300 -550 0 1 {name=l213 lab=VIN}
+C {lab_pin.sym} 2220 -300 1 0 {name=l214 lab=PBS}
+C {lab_pin.sym} 2160 -250 0 0 {name=l215 lab=NB}
+C {lab_pin.sym} 2220 -200 3 0 {name=l216 lab=GND}
+C {lab_pin.sym} 2300 -250 0 1 {name=l217 lab=GND}
+C {lab_pin.sym} 2570 -500 3 0 {name=l218 lab=VB2}
+C {lab_pin.sym} 2510 -550 0 0 {name=l219 lab=PB}
+C {lab_pin.sym} 2570 -600 1 0 {name=l220 lab=VIN}
+C {lab_pin.sym} 2650 -550 0 1 {name=l221 lab=VIN}
+C {lab_pin.sym} 2570 -300 1 0 {name=l222 lab=VB2}
+C {lab_pin.sym} 2510 -250 0 0 {name=l223 lab=VB2}
+C {lab_pin.sym} 2570 -200 3 0 {name=l224 lab=VB2M}
+C {lab_pin.sym} 2650 -250 0 1 {name=l225 lab=GND}
+C {lab_pin.sym} 2570 200 1 0 {name=l226 lab=VB2M}
+C {lab_pin.sym} 2510 250 0 0 {name=l227 lab=VB2M}
+C {lab_pin.sym} 2570 300 3 0 {name=l228 lab=GND}
+C {lab_pin.sym} 2650 250 0 1 {name=l229 lab=GND}

@@ -323,11 +323,12 @@ def test_reading_plan_of_the_regulator():
 @pytest.mark.parametrize("old, new", [("xcm G VSENSE cap_ldo_cm", "xcm G VOUT cap_ldo_cm"),
                                       ("xcs Q VSENSE cap_ldo_cs", "xcs G VSENSE cap_ldo_cs"),
                                       ("xmc Q V1 VSENSE VSENSE", "xmc Q V1 VOUT VOUT"),
-                                      ("xcas G VBC Q GND", "xcas G NB Q GND"),
+                                      ("xcas C2 VBC Q GND", "xcas C2 NB Q GND"),
+                                      ("xcas2 G VB2 C2 GND", "xcas2 G VB2 Q GND"),
                                       ("XR21 T20 T21 B rppd", "XR21 T20 T21X B rppd"),
                                       ("XM1_3 D G S B sg13_hv_pmos", "XM1_3 D G S B sg13_hv_nmos"),
                                       ("xco VOUT GND cap_ldo_out", "xco VOUT GND cap_ldo_out\nxcx G GND cap_ldo_cm")],
-                         ids=["Cm on VOUT", "Cs on G", "control device on VOUT", "cascode gate on NB",
+                         ids=["Cm on VOUT", "Cs on G", "control device on VOUT", "cascode gate on NB", "upper cascode on Q",
                               "broken ladder", "NMOS pass finger", "added capacitor"])
 def test_reading_plan_refuses_a_changed_loop(old, new):
     text = regulator_netlist().read_text()

@@ -51,10 +51,16 @@ TOPOLOGY = {
     "xc1": (("V1", "GND"), "cap_ldo_pole"),
     "xmc": (("Q", "V1", "VSENSE", "VSENSE"), "sg13_hv_pmos"),
     "xsink": (("Q", "NB", "GND", "GND"), "sg13_hv_nmos"),
-    "xcas": (("G", "VBC", "Q", "GND"), "sg13_hv_nmos"),
-    "xsrc": (("G", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xcas": (("C2", "VBC", "Q", "GND"), "sg13_hv_nmos"),
+    "xcas2": (("G", "VB2", "C2", "GND"), "sg13_hv_nmos"),
+    "xsrc": (("G", "PBS", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xpbs": (("PBS", "PBS", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xnbs": (("PBS", "NB", "GND", "GND"), "sg13_hv_nmos"),
     "xcbs": (("VBC", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
     "xcbd": (("VBC", "VBC", "GND", "GND"), "sg13_hv_nmos"),
+    "xbs2": (("VB2", "PB", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xbd2a": (("VB2", "VB2", "VB2M", "GND"), "sg13_hv_nmos"),
+    "xbd2b": (("VB2M", "VB2M", "GND", "GND"), "sg13_hv_nmos"),
     "xclamp": (("Q", "VSENSE", "VOUT", "VOUT"), "sg13_hv_pmos"),
     "xpass": (("G", "VIN", "VOUT", "VIN"), "pass_ldo"),
     "xcm": (("G", "VSENSE"), "cap_ldo_cm"),
@@ -63,7 +69,7 @@ TOPOLOGY = {
 }
 
 # Kit devices of the ldo subcircuit whose figures the model reads
-DEVICES = ("xm3", "xm4", "xmc", "xsink", "xcas", "xsrc", "xcbs", "xcbd", "xclamp")
+DEVICES = ("xm3", "xm4", "xmc", "xsink", "xcas", "xcas2", "xsrc", "xcbs", "xcbd", "xclamp")
 
 # Capacitor arrays of the ldo subcircuit
 CAPACITORS = ("xc1", "xcm", "xcs", "xco")
@@ -476,9 +482,11 @@ def loop_parameters(point):
     # Take V1's conductance from the mirror's output and the pair's drain, whose tail current is fixed
     first_conductance = one["xm4"].gds + pair_b.gds + RSHUNT_S
 
-    # Take G's conductance from the PMOS source and the cascode over the sink and the control device
+    # Take G's conductance from the PMOS source and the two stacked cascodes over the sink and the control device
     below_fold = one["xsink"].gds + control.gds
-    gate_conductance = one["xsrc"].gds + cascode_conductance(cascode, below_fold) + RSHUNT_S
+    upper = one["xcas2"]
+    gate_conductance = (one["xsrc"].gds + cascode_conductance(upper, cascode_conductance(cascode, below_fold))
+                        + RSHUNT_S)
 
     return Loop(
         beta=beta,
@@ -507,7 +515,7 @@ def loop_parameters(point):
         bias_capacitance=(node_capacitance(one["xcbd"], "gd") + node_capacitance(one["xcbs"], "d")
                           + node_capacitance(cascode, "g")),
         gate_conductance=gate_conductance,
-        gate_capacitance=(node_capacitance(one["xsrc"], "d") + node_capacitance(cascode, "d")
+        gate_capacitance=(node_capacitance(one["xsrc"], "d") + node_capacitance(upper, "d")
                           + sum(node_capacitance(part, "g") for part in passes)),
         miller_capacitance=sum(point.capacitances["xcm"]),
         pass_transconductance=sum(part.gm for part in passes),
