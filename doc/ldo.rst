@@ -559,6 +559,29 @@ The load in the regulator testbenches is a current sink that turns into a
 resistor below 100 mV, so that an operating point search or a collapsing
 output cannot pull VOUT far below 0 V.
 
+benches/post/stb.py and benches/probes.py are the scripts that signoff runs.
+The code behind them is in the package giesta.sim, which giesta.study.poles
+uses as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - What it holds
+   * - giesta/sim/ngspice.py
+     - the batch run of one deck in ngspice, which fails on a non-zero exit
+       or an error line and keeps the output in a .log file beside the deck
+   * - giesta/sim/stability.py
+     - the loop gain from the two runs of Tian's probe, its margins, and the
+       reading and checking of the files that the probe decks write
+   * - giesta/sim/probes.py
+     - the decks that probe the loop between VOUT and VSENSE and at the pass
+       gate, and the netlist copy with the pass gate cut
+
+signoff runs the two scripts with the system python3, not with .venv, so
+giesta.sim imports only the Python standard library.
+
 tests/test_ldo_loop.py runs both probes at tt, 27 C and VIN 2.7 V and holds
 them to 5 deg at each load. It also adds 2 pF from VOUT into G or into Q,
 paths that the VSENSE probe cannot cut, and checks that the probes then part
@@ -684,8 +707,8 @@ Known limits
 - ngspice takes a node named GND as ground even inside a subcircuit, so the
   regulator's and the bias core's GND pins are joined to the deck's ground
   whatever you connect to them.
-- The second probe runs in benches/probes.py on a copy of the regulator's
-  netlist in which the pass device's gate is moved to a net of its own. It
+- The second probe runs on a copy of the regulator's netlist in which
+  giesta/sim/probes.py moves the pass device's gate to a net of its own. It
   is not a second schematic, so it cannot drift from blocks/ldo.sch.
 - The stb testbench sweeps to 100 MHz, and the loop crosses at up to
   87.6 MHz at 10 mA. A crossing above the sweep voids its run.

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from benches import probes
+from benches import probes as probes_bench
 from bench_runner import simulate
+from giesta.sim import ngspice, probes
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "ldo.spice"
@@ -101,7 +102,7 @@ def test_probe_that_skips_a_path_from_vout_disagrees(tmp_path, node):
 def test_probes_bench_without_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert probes.main() == 1
+    assert probes_bench.main() == 1
     assert "not set" in capsys.readouterr().err
 
 
@@ -111,7 +112,7 @@ def test_probes_bench_with_a_garbled_netlist_is_void(monkeypatch, tmp_path, caps
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header_file(tmp_path)))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert probes.main() == 1
+    assert probes_bench.main() == 1
     assert "void" in capsys.readouterr().err
 
 
@@ -120,9 +121,23 @@ def test_error_after_a_progress_line_voids_a_probe_run(monkeypatch, tmp_path):
     def finished(*arguments, **options):
         return subprocess.CompletedProcess(arguments, 0, stdout="Reference value :  1.0e+01\rError: no convergence\n",
                                            stderr="")
-    monkeypatch.setattr(probes.subprocess, "run", finished)
-    with pytest.raises(probes.ProbeError, match="failed"):
-        probes.run_deck(tmp_path, "sense.sp", "* empty deck\n.end\n")
+    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+    with pytest.raises(ngspice.RunError, match="failed"):
+        ngspice.run_deck(tmp_path, "sense.sp", "* empty deck\n.end\n")
+
+
+def test_probes_bench_with_a_failed_ngspice_run_is_void(monkeypatch, tmp_path, capsys):
+    """The runner's error is not a ProbeError, and the bench must still void its run on it."""
+    def failed(*arguments, **options):
+        return subprocess.CompletedProcess(arguments, 1, stdout="Error: no convergence\n", stderr="")
+    monkeypatch.setattr(ngspice.subprocess, "run", failed)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header_file(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(regulator_netlist_file()))
+    assert probes_bench.main() == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "probes: the run is void: sense.sp failed (exit 1)" in error
 
 
 # Compensation capacitor that each forced node carries, as its instance line reads

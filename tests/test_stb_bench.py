@@ -9,6 +9,7 @@ import pytest
 
 from benches.post import stb
 from bench_runner import edited_body, run_post_script, simulate
+from giesta.sim import stability
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "stb.sp"
@@ -142,7 +143,7 @@ def test_figures_agree_with_the_hand_calculation(clean):
     plain = [hand_margins(float(vin), LOADS[load], 0.0) for vin, load, capacitor in stb.POINTS if capacitor == "0"]
     loaded = [hand_margins(float(vin), LOADS[load], 100e-12) for vin, load, capacitor in stb.POINTS if capacitor != "0"]
     for (vin, load, capacitor), hand in zip(stb.POINTS, plain + loaded):
-        print(f"{stb.label(vin, load, capacitor)} by hand: {hand[0]:.2f} deg, {hand[1]:.2f} dB, "
+        print(f"{stability.label(vin, load, capacitor)} by hand: {hand[0]:.2f} deg, {hand[1]:.2f} dB, "
               f"{hand[2]:.4g} Hz, {hand[3]:.2f} dB")
 
     assert figures["pm_deg"] == pytest.approx([hand[0] for hand in plain], abs=0.3)
@@ -155,10 +156,10 @@ def test_figures_agree_with_the_hand_calculation(clean):
 def test_loop_gain_agrees_with_the_hand_value_at_every_frequency(clean):
     folder, deck, script = clean
     for vin, load, capacitor in stb.POINTS:
-        frequencies, voltage_run, current_run = stb.read_runs(folder / stb.file_name(vin, load, capacitor))
+        frequencies, voltage_run, current_run = stability.read_runs(folder / stability.file_name(vin, load, capacitor))
         gain, poles = hand_loop(float(vin), LOADS[load], CAPACITORS[capacitor])
         hand = [hand_value(gain, poles, frequency) for frequency in frequencies]
-        assert stb.return_ratio(voltage_run, current_run) == pytest.approx(hand, rel=1e-3)
+        assert stability.return_ratio(voltage_run, current_run) == pytest.approx(hand, rel=1e-3)
 
 
 def test_second_probe_at_the_gate_reads_the_same_loop(tmp_path):
@@ -194,13 +195,13 @@ def test_second_probe_at_the_gate_reads_the_same_loop(tmp_path):
     assert not result.failed, result.output[-2000:]
 
     # Check T and its margins against the same hand calculation as at VOUT
-    frequencies, voltage_run, current_run = stb.read_runs(tmp_path / "gate.data")
-    stb.check_sweep(frequencies)
-    loop_gain = stb.return_ratio(voltage_run, current_run)
+    frequencies, voltage_run, current_run = stability.read_runs(tmp_path / "gate.data")
+    stability.check_sweep(frequencies)
+    loop_gain = stability.return_ratio(voltage_run, current_run)
     gain, poles = hand_loop(2.7, 1e-3, 0.0)
     assert loop_gain == pytest.approx([hand_value(gain, poles, frequency) for frequency in frequencies], rel=1e-3)
 
-    margin = stb.margins(frequencies, loop_gain)
+    margin = stability.margins(frequencies, loop_gain)
     phase_margin, gain_margin, crossing, low_gain = hand_margins(2.7, 1e-3, 0.0)
     print(f"gate probe: {margin.phase_margin_deg:.2f} deg against {phase_margin:.2f} deg by hand")
     assert margin.phase_margin_deg == pytest.approx(phase_margin, abs=0.3)

@@ -10,6 +10,7 @@ import pytest
 
 from benches.post import stb
 from bench_runner import run_post_script
+from giesta.sim import stability
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "stb.py"
@@ -62,7 +63,7 @@ def piecewise(points):
 def write_point(folder, point, loop_gain, edit=None):
     """Write one point's file as the deck's wrdata would, with an optional edit of its lines."""
     voltage_run, current_run = runs_from_loop_gain(loop_gain)
-    names = " ".join(f"{name:<22} {name:<22}" for name in stb.COLUMNS)
+    names = " ".join(f"{name:<22} {name:<22}" for name in stability.COLUMNS)
     lines = [f" {'frequency':<22} {names}"]
     for index, frequency in enumerate(FREQUENCIES):
         values = [frequency]
@@ -71,7 +72,7 @@ def write_point(folder, point, loop_gain, edit=None):
         lines.append(" " + " ".join(f"{value: .15e}" for value in values))
     if edit:
         lines = edit(lines)
-    (folder / stb.file_name(*point)).write_text("\n".join(lines) + "\n")
+    (folder / stability.file_name(*point)).write_text("\n".join(lines) + "\n")
 
 
 def healthy_loop_gain(margin_deg=60.0):
@@ -97,7 +98,7 @@ def test_return_ratio_equals_middlebrook_on_a_bilateral_circuit():
     generator = numpy.random.default_rng(8)
     y11, y12, y21, y22 = (list(generator.normal(size=20) + 1j * generator.normal(size=20)) for _ in range(4))
     voltage_run, current_run = runs_from_admittance(y11, y12, y21, y22)
-    loop_gain = stb.return_ratio(voltage_run, current_run)
+    loop_gain = stability.return_ratio(voltage_run, current_run)
 
     # Check against (Y12 - Y21) / (Y11 + Y22 + 2 Y21) and Middlebrook's form
     for value, a, b, c, d in zip(loop_gain, y11, y12, y21, y22):
@@ -108,7 +109,7 @@ def test_return_ratio_equals_middlebrook_on_a_bilateral_circuit():
 
 
 def test_margins_of_one_crossing():
-    margin = stb.margins(FREQUENCIES, healthy_loop_gain(60.0))
+    margin = stability.margins(FREQUENCIES, healthy_loop_gain(60.0))
 
     # The crossing lies on sample 50, 1 MHz, where the phase is -120 deg
     assert margin.phase_margin_deg == pytest.approx(60.0, abs=1e-9)
@@ -125,7 +126,7 @@ def test_least_margin_of_two_crossings(first, second):
     # Fall through 0 dB at samples 30 and 50, rising back above it between them
     gains = piecewise([(0, 40), (30, 0), (35, -5), (40, 0), (45, 5), (50, 0), (70, -40)])
     phases = piecewise([(0, 0), (30, first - 180), (50, second - 180), (70, -170)])
-    margin = stb.margins(FREQUENCIES, shaped(gains, phases))
+    margin = stability.margins(FREQUENCIES, shaped(gains, phases))
 
     assert [crossing.phase_margin_deg for crossing in margin.crossings] == pytest.approx([first, second], abs=1e-9)
     assert margin.phase_margin_deg == pytest.approx(30.0, abs=1e-9)
@@ -137,7 +138,7 @@ def test_least_margin_of_two_crossings(first, second):
 def test_gain_margin_only_where_the_phase_reaches_minus_180(least, printed):
     gains = piecewise([(0, 60), (50, 0), (70, -40)])
     phases = piecewise([(0, 0), (50, -120), (70, least)])
-    margin = stb.margins(FREQUENCIES, shaped(gains, phases))
+    margin = stability.margins(FREQUENCIES, shaped(gains, phases))
 
     assert (margin.gain_margin_db is not None) == printed
     if printed:
@@ -149,7 +150,7 @@ def test_gain_margin_only_where_the_phase_reaches_minus_180(least, printed):
 
 def test_positive_feedback_reads_a_negative_margin():
     loop_gain = [-value for value in healthy_loop_gain(60.0)]
-    margin = stb.margins(FREQUENCIES, loop_gain)
+    margin = stability.margins(FREQUENCIES, loop_gain)
 
     assert margin.phase_margin_deg == pytest.approx(-120.0, abs=1e-9)
     assert margin.gain_margin_db == pytest.approx(-60.0, abs=1e-9)
@@ -162,11 +163,11 @@ def test_loop_gain_just_below_0_db_is_void_and_just_above_crosses(largest):
     loop_gain = shaped(gains, [0.0] * len(FREQUENCIES))
 
     if largest < 0:
-        with pytest.raises(stb.VoidRun, match="never falls through 0 dB"):
-            stb.margins(FREQUENCIES, loop_gain)
+        with pytest.raises(stability.VoidRun, match="never falls through 0 dB"):
+            stability.margins(FREQUENCIES, loop_gain)
     else:
         # The gain falls 40.01 / 70 dB a sample, and a sample is 0.1 decade
-        assert stb.margins(FREQUENCIES, loop_gain).unity_gain_hz == pytest.approx(10 * 10 ** (0.1 * 0.01 / (40.01 / 70)), rel=1e-9)
+        assert stability.margins(FREQUENCIES, loop_gain).unity_gain_hz == pytest.approx(10 * 10 ** (0.1 * 0.01 / (40.01 / 70)), rel=1e-9)
 
 
 @pytest.mark.parametrize("last", [-0.01, 0.01])
@@ -175,18 +176,18 @@ def test_loop_gain_that_ends_just_above_0_db_is_void(last):
     loop_gain = shaped(gains, piecewise([(0, 0), (70, -90)]))
 
     if last > 0:
-        with pytest.raises(stb.VoidRun, match="ends at"):
-            stb.margins(FREQUENCIES, loop_gain)
+        with pytest.raises(stability.VoidRun, match="ends at"):
+            stability.margins(FREQUENCIES, loop_gain)
     else:
-        assert stb.margins(FREQUENCIES, loop_gain).unity_gain_hz == pytest.approx(1e4, rel=1e-9)
+        assert stability.margins(FREQUENCIES, loop_gain).unity_gain_hz == pytest.approx(1e4, rel=1e-9)
 
 
 def test_nan_is_void():
     loop_gain = healthy_loop_gain()
     loop_gain[20] = complex(math.nan, 0)
 
-    with pytest.raises(stb.VoidRun, match="NaN"):
-        stb.margins(FREQUENCIES, loop_gain)
+    with pytest.raises(stability.VoidRun, match="NaN"):
+        stability.margins(FREQUENCIES, loop_gain)
 
 
 def test_script_prints_each_point_in_order(tmp_path):
@@ -241,7 +242,7 @@ def test_script_refuses_a_garbled_file(tmp_path, edit, message):
     status, output, figures = run_script(tmp_path)
 
     assert status != 0
-    assert f"stb: {stb.label(*point)}: " in output
+    assert f"stb: {stability.label(*point)}: " in output
     assert message in output
     assert sum(line.startswith("stb: point") for line in output.split("\n")) == 1
 
@@ -249,11 +250,11 @@ def test_script_refuses_a_garbled_file(tmp_path, edit, message):
 def test_script_refuses_a_missing_file(tmp_path):
     write_all(tmp_path)
     point = stb.POINTS[8]
-    (tmp_path / stb.file_name(*point)).unlink()
+    (tmp_path / stability.file_name(*point)).unlink()
     status, output, figures = run_script(tmp_path)
 
     assert status != 0
-    assert f"stb: {stb.label(*point)}: " in output
+    assert f"stb: {stability.label(*point)}: " in output
     assert "is missing" in output
 
 
@@ -265,7 +266,7 @@ def test_script_refuses_a_loop_gain_that_never_crosses(tmp_path):
     status, output, figures = run_script(tmp_path)
 
     assert status != 0
-    assert f"stb: {stb.label(*point)}: the loop gain never falls through 0 dB" in output
+    assert f"stb: {stability.label(*point)}: the loop gain never falls through 0 dB" in output
 
 
 def test_script_refuses_without_its_folder(tmp_path):

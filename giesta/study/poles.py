@@ -13,8 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from benches import probes
-from benches.post import stb
+from giesta.sim import ngspice, probes, stability
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build" / "spice" / "ldo.spice"
@@ -310,8 +309,8 @@ def run_operating_point(folder, header, netlist, plan):
     deck = operating_deck(header, netlist, plan)
     shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
     try:
-        output = probes.run_deck(folder, "poles.sp", deck)
-    except probes.ProbeError as error:
+        output = ngspice.run_deck(folder, "poles.sp", deck)
+    except ngspice.RunError as error:
         raise StudyError(str(error)) from None
     return parse_output(output, expected_names(plan))
 
@@ -953,7 +952,7 @@ def study(folder, netlist=NETLIST):
     probe_folder.mkdir(exist_ok=True)
     try:
         at_sense, _ = probes.probe(probe_folder, header, netlist)
-    except (probes.ProbeError, stb.VoidRun) as error:
+    except (probes.ProbeError, ngspice.RunError, stability.VoidRun) as error:
         raise StudyError(f"the loop probe failed: {error}") from None
     for result in results:
         result.probe = at_sense[result.load]

@@ -1,0 +1,41 @@
+"""Batch runs of ngspice"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+TIMEOUT_S = 600
+
+
+class RunError(Exception):
+    """A deck that ngspice did not run to the end"""
+
+
+def copy_spiceinit(folder):
+    """Give ngspice in the folder the kit's start-up file, which loads the device models."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise RunError(f"{kit} is missing: PDK_ROOT must name the folder that holds ihp-sg13g2")
+    shutil.copy(kit, folder / ".spiceinit")
+
+
+def run_deck(folder, name, text):
+    """Run one deck in ngspice in batch mode and return its output. Fail on a non-zero exit or an error line."""
+    (folder / name).write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S, env={**os.environ, "PDK": "ihp-sg13g2"})
+    except FileNotFoundError:
+        raise RunError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise RunError(f"{name} did not finish within {TIMEOUT_S} s") from None
+
+    # Split progress lines that ngspice ends with a carriage return, so that an error after one starts a line
+    output = (result.stdout + result.stderr).replace("\r", "\n")
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
+        tail = "\n".join(output.strip().split("\n")[-5:])
+        raise RunError(f"{name} failed (exit {result.returncode}):\n{tail}")
+    return output
