@@ -35,12 +35,26 @@ foreach vin 2.7 3.6
   let undershoot = 1000 * (before_rise - low_after_rise)
   let overshoot = 1000 * (high_after_fall - before_fall)
 
+  * Measure each settling time from the start of its edge to the last sample
+  * outside 1 % of the value that VOUT holds at the end of its interval. A
+  * VOUT that never leaves the band reads 0. Write gt, ge and le, because
+  * ngspice takes > and < in a control line as redirections.
+  meas tran end_value find v(vout) at=46u
+  let outside_rise = (abs(v(vout) - before_fall) gt 0.01 * before_fall) * (time ge 5u) * (time le 25u)
+  let outside_fall = (abs(v(vout) - end_value) gt 0.01 * end_value) * (time ge 25u)
+  let last_rise = vecmax(time * outside_rise)
+  let last_fall = vecmax(time * outside_fall)
+  let settle_rise = (last_rise gt 5u) * 1e6 * (last_rise - 5u)
+  let settle_fall = (last_fall gt 25u) * 1e6 * (last_fall - 25u)
+
   * Print the point and its figures
   echo "point vin $vin"
   echo "vout_min_v = $&vout_min"
   echo "vout_max_v = $&vout_max"
   echo "undershoot_mv = $&undershoot"
   echo "overshoot_mv = $&overshoot"
+  echo "settle_rise_us = $&settle_rise"
+  echo "settle_fall_us = $&settle_fall"
 end
 .endc
 .end

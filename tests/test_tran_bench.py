@@ -1,5 +1,6 @@
 """Load step testbench against stand-ins known by hand"""
 
+import math
 import re
 import time
 from pathlib import Path
@@ -14,7 +15,7 @@ DECK = ROOT / "benches" / "tran.sp"
 # Points in the deck's order, and the figures that each point prints in order
 POINTS = (2.7, 3.6)
 LABELS = ["point vin 2.7", "point vin 3.6"]
-FIGURES = ["vout_min_v", "vout_max_v", "undershoot_mv", "overshoot_mv"]
+FIGURES = ["vout_min_v", "vout_max_v", "undershoot_mv", "overshoot_mv", "settle_rise_us", "settle_fall_us"]
 
 # Load of the deck in A, and the start of its edges and its end in s
 LIGHT, HEAVY = 0.1e-3, 10e-3
@@ -46,6 +47,37 @@ PROFILED = [
     f"rout inner vout {RESISTANCE:g}",
     ".ends",
 ]
+
+
+# Stand-in with memory: a source of 1.3 V plus (VIN - 2.7 V) / 9 behind
+# 10 ohm, with 100 nF on VOUT, so that VOUT settles with a time constant of
+# 1 us after each edge
+SOURCE_RESISTANCE = 10.0
+SOURCE_CAPACITANCE = 100e-9
+SETTLING = [
+    ".subckt ldo vin gnd vref vout vsense",
+    "binner inner gnd v = 1.3 + (v(vin, gnd) - 2.7) / 9",
+    f"rout inner vout {SOURCE_RESISTANCE:g}",
+    f"cout vout gnd {SOURCE_CAPACITANCE:g}",
+    ".ends",
+]
+
+
+def settling_by_hand(vin):
+    """Return the settling times in us after the rising and the falling edge of the RC stand-in.
+
+    A ramp of the load current of slope k through R with C on VOUT leaves
+    VOUT R k tau (1 - exp(-EDGE / tau)) away from its final value at the end
+    of the edge. VOUT then decays with tau and enters the 1 % band of its
+    final value tau ln(distance / band) later.
+    """
+    tau = SOURCE_RESISTANCE * SOURCE_CAPACITANCE
+    source = 1.3 + (vin - 2.7) / 9
+    distance = SOURCE_RESISTANCE * (HEAVY - LIGHT) / EDGE * tau * (1 - math.exp(-EDGE / tau))
+    times = []
+    for final in (source - SOURCE_RESISTANCE * HEAVY, source - SOURCE_RESISTANCE * LIGHT):
+        times.append(1e6 * (EDGE + tau * math.log(distance / (0.01 * final))))
+    return times
 
 
 def load(moment):
@@ -111,7 +143,7 @@ def test_figures_agree_with_the_hand_calculation(clean):
     hand = [expected(vin) for vin in POINTS]
     for vin, values in zip(POINTS, hand):
         print(f"point vin {vin} by hand: " + ", ".join(f"{name} = {value:.6g}" for name, value in zip(FIGURES, values)))
-    for index in range(len(FIGURES)):
+    for index in range(len(hand[0])):
         assert abs(hand[0][index] - hand[1][index]) > 1e-3
     assert abs(hand[0][2] - hand[0][3]) > 1 and abs(hand[1][2] - hand[1][3]) > 1
 
@@ -161,6 +193,31 @@ def test_deck_caps_the_step_and_starts_from_the_operating_point():
     # Check that the deck gives no initial guess and fixes its own supply points
     assert not re.search(r"^\s*\.(nodeset|ic)\b", text, re.MULTILINE)
     assert "{vdd}" not in text
+
+
+def test_settling_times_agree_with_the_hand_calculation(tmp_path):
+    result = run(tmp_path, SETTLING)
+    assert not result.failed, result.output[-2000:]
+
+    # Check that the hand values tell the edges and the points apart
+    hand = [settling_by_hand(vin) for vin in POINTS]
+    print(f"by hand: {hand} us")
+    assert abs(hand[0][0] - hand[0][1]) > 0.05 and abs(hand[0][0] - hand[1][0]) > 0.05
+
+    # Check each time to the 2 ns step of the run
+    assert result.figures["settle_rise_us"] == pytest.approx([times[0] for times in hand], abs=3e-3)
+    assert result.figures["settle_fall_us"] == pytest.approx([times[1] for times in hand], abs=3e-3)
+
+
+def test_output_inside_the_band_settles_at_once(tmp_path):
+    # Take 0.1 ohm with no capacitor, so that the whole step of 1 mV stays inside 12 mV
+    stiff = [line.replace(f"rout inner vout {SOURCE_RESISTANCE:g}", "rout inner vout 0.1") for line in SETTLING
+             if not line.startswith("cout")]
+    result = run(tmp_path, stiff)
+    assert not result.failed, result.output[-2000:]
+
+    assert result.figures["settle_rise_us"] == [0, 0]
+    assert result.figures["settle_fall_us"] == [0, 0]
 
 
 def test_load_turns_into_a_resistor_below_100_mv(tmp_path):
