@@ -40,7 +40,7 @@ them.
        The gain from VSENSE to the gate, first set at 50 dB, is now at least
        60 dB after R17.
      - The output stage is now a folded flipped follower at the pass gate,
-       which swings G from 0.075 V in dropout to 3.10 V with no load at VIN
+       which swings G from 0.079 V in dropout to 3.10 V with no load at VIN
        3.6 V (scratch operating points described in doc/ldo.rst). The row
        vout/schematic holds VOUT at VIN 3.6 V with no load at every corner of
        the short form. Row load_reg stands under ldo:spec:load_reg until the
@@ -59,8 +59,8 @@ them.
        mirror_ring_removed, and signoff's faults check runs them. The
        regulator's schematic carries cm_deleted and divider_skew in
        signoff/ldo.toml. With the Miller capacitor Cm deleted, every one of
-       the 126 phase margin values of the schematic misses 45 deg, at 8.3 to
-       38.0 deg (``signoff run signoff/ldo.toml`` at commit 5bf9924,
+       the 126 phase margin values of the schematic misses 45 deg, at 1.5 to
+       42.8 deg (``signoff run signoff/ldo.toml`` at commit 686b42e,
        2026-12-25). The rest stand under giesta:fault:pass_quarter,
        giesta:fault:ring_removed_ldo, giesta:fault:ring_removed_bias,
        giesta:fault:pair_short_lvs, giesta:fault:pair_short_vout and
@@ -106,7 +106,7 @@ them.
        loop as built, giesta.study.poles, lies within 5 % of the probe's
        unity-gain frequency at 0, 1 and 10 mA (tests/test_poles.py), and its
        analysis is in doc/ldo.rst. The row phase_margin/schematic holds
-       47.8 deg or more with Cm of 2.0 pF, Cs of 6.0 pF and C_out of 41.9 pF,
+       53.0 deg or more with Cm of 2.0 pF, Cs of 6.0 pF and C_out of 41.9 pF,
        49.96 pF together.
    * - R6. CI would run far past 60 minutes
      - serious
@@ -214,10 +214,10 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
        probe_agreement (benches/probes.py) probes the loop at the pass gate
        as well, and tests/test_ldo_loop.py holds both probes to 5 deg at 0,
        1 and 10 mA and shows that 2 pF added from VOUT into G or into Q parts
-       them by up to 33.4 or 11.1 deg. tests/test_ldo_schematic.py refuses any
+       them by up to 31.4 or 12.0 deg. tests/test_ldo_schematic.py refuses any
        instance on VOUT but the pass device, C_out and the clamp. The load
        step is held to 1.08 to 1.32 V by the binding rows step_low/schematic
-       and step_high/schematic (1.1225 and 1.2865 V at worst), and the
+       and step_high/schematic (1.1172 and 1.3007 V at worst), and the
        stretch rows undershoot and overshoot stand under giesta:ldo:undershoot
        and giesta:ldo:overshoot.
    * - R15. A capacitor from VSENSE to the first stage's output makes positive
@@ -247,18 +247,18 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
        follower, a current source whose current is not a copy of the pass
        device's. The row vout/schematic holds VOUT at no load at every
        corner. Row iq stands under ldo:spec:iq until the dc testbench exists,
-       and a scratch check read 53.0 uA at the worst corner.
+       and a scratch check read 55.9 uA at the worst corner.
    * - R17. 50 dB from VSENSE to the gate is too little for load regulation
      - serious
      - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
        125 C, so 50 dB gives 0.58 to 0.96 mV/mA against 0.5 mV/mA.
      - At least 60 dB, checked with an operating-point sweep over corners.
      - ldo:spec:load_reg, until the dc testbench exists. The stretch row
-       loop_gain_dc/schematic prints the loop gain at 10 Hz, 87.9 dB or more
-       at 1 and 10 mA over the short form. With no load it falls to 35.0 dB
-       at ff_rbcs_cbcs and 125 C, which giesta:ldo:loop_gain_dc records. The
-       vout testbench's figures give 0.02 mV/mA or less between 10 uA and 1
-       or 10 mA.
+       loop_gain_dc/schematic prints the loop gain at 10 Hz, 60.3 dB or more
+       at every load and point of the short form, the least with no load at
+       ff_rbcs_cbcs and 125 C, and 97.1 dB or more at 1 and 10 mA. The vout
+       testbench's figures give 0.01 mV/mA or less between 10 uA and 1 or
+       10 mA.
    * - R18. The CI budget had no real margin
      - serious
      - With the measured run times instead of targets, the budget came to 56
@@ -312,11 +312,11 @@ review of that change found R20 to R23, all serious.
        their spacing follows the ratio of the two currents.
      - The cascode's rest current stays at least 2.5 times the control
        device's at every corner, and the two are cut together.
-     - The ratio is 2.86 or more over the 21 corners and temperatures at VIN
+     - The ratio is 3.43 or more over the 21 corners and temperatures at VIN
        2.7, 3.3 and 3.6 V with no load (scratch operating points described in
-       doc/ldo.rst). The row phase_margin/schematic holds 47.8 deg or more with
-       no load, and the pole study places the poles at Q and VBC near 7.3 MHz
-       against the zero of Cs and Cm at 1.13 MHz.
+       doc/ldo.rst). The row phase_margin/schematic holds 53.0 deg or more with
+       no load, and the pole study places the poles at Q and VBC near 7.4 MHz
+       against the zero of Cs and Cm at 1.02 MHz.
    * - R22. The CI budget left out the binding transient rows
      - serious
      - The start-up and load-step rows bind, and a start-up deck with a 5 ns
@@ -325,7 +325,7 @@ review of that change found R20 to R23, all serious.
        transient rows run at the corners of the locked load-step rows in CI.
      - The rows step_low and step_high run at tt_rtyp_ctyp, ss_rwcs_cwcs and
        ff_rbcs_cbcs at three temperatures, and one run of the tran testbench
-       took 24 to 31 s on one core in scratch runs (doc/ldo.rst). The start-up testbench stands
+       took 26 to 29 s on one core in scratch runs (doc/ldo.rst). The start-up testbench stands
        under ldo:spec:startup_peak.
    * - R23. With VSENSE left open, VOUT goes to VIN
      - serious
@@ -334,8 +334,8 @@ review of that change found R20 to R23, all serious.
      - A clamp that is off while VOUT equals VSENSE, and the project's binding
        row sense_open.
      - The clamp xclamp runs from VOUT into Q with its gate on VSENSE. The row
-       sense_open/schematic holds VOUT at 0.686 to 0.925 V with VSENSE open
-       over the short form, and the stretch row probe_agreement, 0.015 deg or
+       sense_open/schematic holds VOUT at 0.660 to 0.905 V with VSENSE open
+       over the short form, and the stretch row probe_agreement, 0.016 deg or
        less, shows that the clamp adds no path around the probe.
 
 Cases of a second reading
@@ -373,7 +373,7 @@ that the second reading suggested is only one way to meet it.
        at 10 kHz and 0 dB at 1 MHz against limits of -40 dB and -20 dB.
      - The compensation gives 45 deg at no load and meets both supply-gain
        rows at once, shown on the schematic before layout.
-     - The row phase_margin/schematic holds 47.8 deg or more with no load
+     - The row phase_margin/schematic holds 53.0 deg or more with no load
        over the short form. The supply gain stands under
        giesta:ldo:supply_gain_10k and giesta:ldo:supply_gain_1m until the psrr
        testbench exists.
@@ -387,10 +387,10 @@ that the second reading suggested is only one way to meet it.
      - The overshoot for that step stays within its limit at every corner of
        the row, shown by the load-step testbench on the schematic before
        layout.
-     - The folded flipped follower lifts G with the PMOS source's 17.7 uA at
+     - The folded flipped follower lifts G with the PMOS source's 18.4 uA at
        tt and 27 C. The binding row step_high/schematic holds VOUT at
-       1.2865 V or less, while the stretch row overshoot misses 60 mV at
-       the hot and slow corners, 86.5 mV at worst, under giesta:ldo:overshoot.
+       1.3007 V or less, while the stretch row overshoot misses 60 mV at 16
+       of its 18 points, 100.7 mV at worst, under giesta:ldo:overshoot.
    * - S4. The MIM capacitors need almost twice the area limit
      - budgeted on the schematic, no layout yet
      - Cc of 70 pF and C_out of 100 pF at 1.5 fF/um2 need about

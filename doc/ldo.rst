@@ -57,10 +57,20 @@ Regulator in 65-nm CMOS Technology", section 5.3.2.
   control device xmc (PMOS, 20 um by 1 um) has its source and n-well on
   VSENSE, its gate on V1 and its drain on the fold node Q. The sink xsink
   (24 NMOS units of 4 um by 4 um) pulls more current out of Q than xmc
-  brings in. The NMOS cascode xcas (20 um by 1 um) from G down to Q carries
-  the difference, and the PMOS source xsrc (18 PMOS units of 4 um by 4 um)
-  carries the same current from VIN into G at rest. The cascode's gate VBC
-  is set by one bias unit xcbs into the long NMOS diode xcbd (1 um by 12 um).
+  brings in. Two stacked NMOS cascodes carry the difference from G down to
+  Q, xcas2 (20 um by 1 um) from G to the node C2 and xcas (20 um by 1 um)
+  from C2 to Q. The PMOS source xsrc (864 um by 8 um in 108 fingers)
+  carries the same current from VIN into G at rest. The lower cascode's
+  gate VBC is set by one bias unit xcbs into the long NMOS diode xcbd (1 um
+  by 12 um), and the upper cascode's gate VB2 by one bias unit xbs2 into two
+  such diodes in series, xbd2a and xbd2b.
+- The PMOS source has a bias of its own, PBS. One NMOS unit xnbs on NB pulls
+  a unit current through the PMOS diode xpbs (48 um by 8 um in 6
+  fingers), and xsrc is 18 times xpbs, so it carries 18 unit currents at
+  a lower overdrive than 18 units on PB would. At ff_rbcs_cbcs, 125 C and
+  VIN 3.6 V with no load the pass gate leaves it 0.29 V, and its saturation
+  voltage is 0.18 V there, against 0.28 V for the 18 units of 4 um by 4 um
+  on PB that it replaced.
 - The pass device xpass is the primitive pass_ldo, 848 um of sg13_hv_pmos
   at L 0.45 um, sized at ss and 125 C with VIN at 1.55 V.
 - The divider xlad is the primitive ladder_rppd, 40 rppd units of 1.2 by
@@ -97,11 +107,22 @@ with no load at VIN 3.6 V at tt and 27 C, so the control device's drain
 cannot drive G directly, and the fold through Q and the cascode is needed.
 
 The drive at G is class A in both directions. G falls at most at the sink's
-current less the PMOS source's, about 5.5 uA at tt and 27 C, plus what Cm
+current less the PMOS source's, about 4.9 uA at tt and 27 C, plus what Cm
 and Cs carry, and rises at most at the PMOS source's current, about
-17.7 uA. The cascode's current stays 2.86 times the control device's or
+18.4 uA. The cascodes' current stays 3.43 times the control device's or
 more at every corner and temperature of the short form, which keeps the pole
 at Q well above the zero of Cs.
+
+The cascode is split in two because a single NMOS cascode from G to Q saw
+up to 2.9 V across it with no load at VIN 3.6 V, and above about 2.2 V
+its output conductance rises steeply. With G held at 3.10 V and Q at 0.32 V
+at tt and 27 C, one 20 um by 1 um cascode over the sink showed 0.214 uS
+at G, where the usual product of its gain and the sink's resistance gives
+about 0.016 uS. Two cascodes share that voltage. The PMOS source needs its
+own bias for the same reason, because it has only the pass device's VSG at
+no load, 0.29 V at ff_rbcs_cbcs and 125 C. Both figures come from scratch
+operating points on the netlist of 2026-12-25, which are not in the
+repository.
 
 .. list-table:: Branch currents with no load at tt, 27 C and VIN 2.7 V
    :header-rows: 1
@@ -110,14 +131,14 @@ at Q well above the zero of Cs.
    * - Branch
      - Current
      - Devices
-   * - PMOS source into G, and the cascode
-     - 17.7 uA
-     - xsrc, xcas
+   * - PMOS source into G, and the cascodes
+     - 18.4 uA
+     - xsrc, xcas2, xcas
    * - sink from Q
      - 23.3 uA
      - xsink
    * - control device
-     - 5.5 uA
+     - 4.9 uA
      - xmc
    * - divider
      - 8 uA
@@ -125,19 +146,25 @@ at Q well above the zero of Cs.
    * - tail of the pair
      - 2.0 uA
      - xt0, xt1
-   * - cascode bias
+   * - lower cascode's bias
      - 1.0 uA
      - xcbs, xcbd
+   * - upper cascode's bias
+     - 1.0 uA
+     - xbs2, xbd2a, xbd2b
+   * - PMOS source's bias
+     - 1.0 uA
+     - xnbs, xpbs
    * - bias core, the rest of the current into VIN
      - 3.0 uA
      - xcore
    * - current into VIN
-     - 37.2 uA
+     - 39.2 uA
      -
 
 These currents come from an operating point of build/spice/ldo.spice as
-``make spice`` writes it at commit 5bf9924, run on 2026-12-25 in a scratch
-deck that is not in the repository. The same deck read 28.7 to 53.0 uA into
+``make spice`` writes it at commit 8e5a6d7, run on 2026-12-25 in a scratch
+deck that is not in the repository. The same deck read 30.2 to 55.9 uA into
 VIN over the 21 corners and temperatures of the short form at VIN 2.7, 3.3
 and 3.6 V with no load, the most at ss_rbcs_cbcs, 125 C and 3.6 V.
 
@@ -146,17 +173,17 @@ and the start-up's 68 nA is the largest over the corners in the bias core's
 characterisation decks of 2026-12-25, which are not in the repository.
 
 The four capacitor arrays are cases of the cap_cmim array primitive in
-tests/cases/ldo.toml. The mirror, the output stage and the clamp are drawn
-from kit devices.
+tests/cases/ldo.toml. The mirror, the output stage, its biases and the clamp
+are drawn from kit devices.
 
 Compensation
 ------------
 
 The regulator holds all of its capacitance on chip, so its output cannot be
 the dominant pole at every load. At no load the pass device carries only the
-divider's and the control device's current, about 14 uA, and C_out puts its
+divider's and the control device's current, about 13 uA, and C_out puts its
 pole near 100 kHz. At 10 mA the pass device's gm is about 100 times higher
-(0.334 and 34.4 mS in the pole study below).
+(0.319 and 34.4 mS in the pole study below).
 
 The loops
 ~~~~~~~~~
@@ -165,9 +192,9 @@ When you break the loop between VOUT and VSENSE, as the loop probe does, two
 paths run from VSENSE into the pass gate G.
 
 - The local loop enters the control device xmc at its source. Its current
-  passes through Q and the cascode xcas into G, and the pass device xpass
+  passes through Q and the cascodes xcas and xcas2 into G, and the pass device xpass
   drives VOUT. Cm and Cs carry VSENSE's signal straight into G and Q. This
-  loop is fast and sets the crossover, 3.1 MHz at no load and 73 MHz at
+  loop is fast and sets the crossover, 2.8 MHz at no load and 68 MHz at
   10 mA at tt and 27 C.
 - The outer loop runs through the ladder to its tap FB (beta = 0.5), through
   the pair and the mirror into V1, where C1 holds its slow pole, and on
@@ -200,7 +227,7 @@ paths run from VSENSE into the pass gate G.
      - 6.0 pF
      - Q and VSENSE
      - feeds VSENSE's current into the cascode's low-impedance source, which
-       gives a zero near 1.1 MHz without loading G
+       gives a zero near 1.0 MHz without loading G
    * - xco
      - cap_ldo_out
      - 41.9 pF
@@ -271,7 +298,7 @@ the probe's at each load.
 
 The figures below come from that command, run on 2026-12-25 on
 build/spice/ldo.spice as make spice writes it from blocks/ldo.sch at
-commit 5bf9924. Each pole and zero lies in the left half-plane unless the
+commit 8e5a6d7. Each pole and zero lies in the left half-plane unless the
 table says otherwise. The poles are roots of one coupled polynomial, so a
 complex pair is named after both nodes whose own poles it joins.
 
@@ -283,49 +310,49 @@ complex pair is named after both nodes whose own poles it joins.
      - 1 mA
      - 10 mA
    * - pole at V1
-     - 35.1 kHz
-     - 10.1 kHz, complex with G (quality factor 0.94)
-     - 4.35 kHz, complex with G (quality factor 1.06)
+     - 12.9 kHz
+     - 7.3 kHz, complex with G (quality factor 0.66)
+     - 3.2 kHz, complex with G (quality factor 0.80)
    * - pole at G
-     - 96.4 kHz, complex with VOUT (quality factor 0.71)
+     - 109 kHz, complex with VOUT (quality factor 0.72)
      - with V1
      - with V1
    * - pole at VOUT
      - with G
-     - 1.68 MHz
-     - 6.1 MHz
+     - 1.57 MHz
+     - 5.83 MHz
    * - zero where the local path takes over from the outer loop
-     - 188 kHz
-     - 188 kHz
-     - 188 kHz
+     - 191 kHz
+     - 192 kHz
+     - 192 kHz
    * - zero of Cs and Cm
-     - 1.13 MHz
-     - 1.13 MHz
-     - 1.12 MHz
+     - 1.02 MHz
+     - 1.02 MHz
+     - 1.01 MHz
    * - mirror pole at Y, and the zero beside it
-     - 5.76 and 5.79 MHz
-     - 5.76 and 5.79 MHz
-     - 5.71 and 5.79 MHz
+     - 5.75 and 5.78 MHz
+     - 5.76 and 5.78 MHz
+     - 5.57 and 5.78 MHz
    * - poles at Q and VBC, a complex pair
-     - 7.3 MHz (quality factor 0.64)
-     - 7.37 MHz (quality factor 0.64)
-     - 7.4 MHz (quality factor 0.63)
+     - 7.36 MHz (quality factor 0.64)
+     - 7.44 MHz (quality factor 0.64)
+     - 7.51 MHz (quality factor 0.63)
    * - zeros where Cm bypasses Q and VBC, a complex pair
-     - 14.2 MHz (quality factor 0.63)
-     - 14 MHz (quality factor 0.63)
-     - 14 MHz (quality factor 0.63)
+     - 14.4 MHz (quality factor 0.62)
+     - 14.1 MHz (quality factor 0.62)
+     - 14.1 MHz (quality factor 0.62)
    * - tap pole at FB, single-pole fit of the ladder, and the zero beside it
      - 30.5 MHz
      - 30.5 MHz
      - 30.5 MHz
    * - zero of the pass devices' gm and Cdg - Cgd
-     - 1.47 GHz, right half-plane
+     - 1.46 GHz, right half-plane
      - 4.97 GHz, right half-plane
      - 14.2 GHz, right half-plane
    * - DC loop gain
-     - 66.4 dB
-     - 99.5 dB
-     - 113.7 dB
+     - 71.0 dB
+     - 104.4 dB
+     - 118.2 dB
 
 .. list-table:: Model and loop probe at tt, 27 C, VIN 2.7 V
    :header-rows: 1
@@ -337,39 +364,44 @@ complex pair is named after both nodes whose own poles it joins.
      - Model PM
      - Probe PM
    * - No load
-     - 3.23 MHz
-     - 3.09 MHz
-     - 1.05
-     - 50.3 deg
-     - 49.5 deg
-   * - 1 mA
-     - 23.6 MHz
-     - 23.5 MHz
-     - 1.00
-     - 63.3 deg
-     - 64.8 deg
-   * - 10 mA
-     - 73.5 MHz
-     - 73.1 MHz
+     - 2.86 MHz
+     - 2.84 MHz
      - 1.01
-     - 85.1 deg
-     - 85.5 deg
+     - 52.6 deg
+     - 54.0 deg
+   * - 1 mA
+     - 22.4 MHz
+     - 21.6 MHz
+     - 1.04
+     - 61.4 deg
+     - 61.9 deg
+   * - 10 mA
+     - 68.5 MHz
+     - 67.8 MHz
+     - 1.01
+     - 84.3 deg
+     - 85.6 deg
 
 The DC loop gain is close to the pass device's gm over G's conductance,
 because VSENSE, held down by the outer loop, loads VOUT more heavily than
-VOUT's own conductance does. The poles of V1, G and VOUT lie at 100 kHz or
+VOUT's own conductance does. The first stage's gain of 44 dB from VSENSE to
+V1 therefore adds almost nothing to it. With no load the pass device's gm
+is only 0.32 mS, so G must see more than 3 Mohm for 60 dB. It sees 11.3
+Mohm at tt and 27 C, set by the PMOS source and the stacked cascodes, and
+the stb testbench reads 60.3 dB at its worst point, no load at
+ff_rbcs_cbcs and 125 C. The poles of V1, G and VOUT lie at 110 kHz or
 below at every load except VOUT's at 1 and 10 mA, and two left-half-plane
 zeros give back about 180 deg. The first, near 190 kHz, is where the local
-path takes over from the outer loop. The second, near 1.1 MHz, is where the
+path takes over from the outer loop. The second, near 1.0 MHz, is where the
 currents of Cs and Cm overtake the control device's gm. The mirror's and the
 tap's poles sit on zeros beside them and cancel. Most of the lag of the
 poles at Q and VBC near 7 MHz comes back through the two zeros near 14 MHz,
 where Cm's path around Q overtakes Cs's.
 
-At no load VOUT's pole joins G's near 100 kHz, and the loop crosses at
-3.1 MHz, where Q and VBC still lag, so the margin is about 50 deg. At 10 mA
+At no load VOUT's pole joins G's near 110 kHz, and the loop crosses at
+2.8 MHz, where Q and VBC still lag, so the margin is about 54 deg. At 10 mA
 the pass device's gm of 34 mS lifts VOUT's pole to 6 MHz, and the loop
-crosses at 73 MHz with a margin of 85 deg.
+crosses at 68 MHz with a margin of 86 deg.
 
 How the model reads the devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -389,7 +421,10 @@ scratch variant of the study, which is not in the repository. It keeps
 VSENSE's input admittance (the ladder, xmc's source, Cs and Cm) and the
 return path from VOUT through the pass device's Cgd to G and through Cm to
 VSENSE, which moved the model by up to 8 % near 30 MHz in another such
-variant.
+variant. It takes the upper cascode xcas2 into G's conductance and
+capacitance and leaves out the node C2 between the cascodes. The pole of C2,
+the upper cascode's gm and gmb over the 51 fF of device capacitance there,
+lies near 660 MHz at 10 mA at tt and 27 C, ten times the crossover.
 
 The r3_cmc model of rppd reports no capacitance, so the analysis measures one
 ladder unit's capacitance to the substrate in an AC run in the same deck, and
@@ -403,21 +438,25 @@ Load steps
 
 A load step from 0.1 to 10 mA in 1 us asks the pass device for 10 mA/us on
 about 42 pF. A linear loop whose pass current passed through the slow first
-stage could not follow it. The local loop crosses at 73 MHz at 10 mA, and
+stage could not follow it. The local loop crosses at 68 MHz at 10 mA, and
 the deviation comes from the light-load end of each edge, where the pass
 device's gm and the local loop are slowest. At tt, 27 C and VIN 2.7 V the
-lowest VOUT came 39 ns after the load began to rise from 0.1 mA, and the
-highest just as it came back down to 0.1 mA, at 26.0 us. VOUT then swung
-once to 1.188 V and settled, within 0.2 mV of its final value 4.0 us
-after each edge ended. These times come from scratch runs of benches/tran.sp on
-build/spice/ldo.spice at commit 5bf9924 that wrote the waveform, on
+lowest VOUT, 1.1383 V, came 39 ns after the load began to rise from 0.1 mA,
+and the highest, 1.2735 V, 7 ns after it came back down to 0.1 mA, at
+26.0 us. VOUT then swung once to 1.1887 V, and came within 0.2 mV of its
+final value 6.7 us after the rising edge ended and 7.0 us after the falling
+edge ended. These times come from a scratch run of the load step on
+build/spice/ldo.spice at commit 8e5a6d7 that wrote the waveform, on
 2026-12-25.
 
 The tran testbench steps the load from 0.1 to 10 mA at 5 us and back at
 25 us, each with a 1 us edge, at VIN 2.7 and 3.6 V. The project's binding rows
 step_low and step_high hold VOUT within 1.08 to 1.32 V through both edges,
 because a 1.2 V load must never see more than 10 % above or below its supply.
-The locked stretch rows undershoot and overshoot ask for 60 mV.
+The locked stretch rows undershoot and overshoot ask for 60 mV. The
+testbench also prints the settling time after each edge, from the start of
+the edge to the last sample outside 1 % of the value that VOUT holds at the
+end of that load.
 
 .. list-table:: Load step on the schematic at VIN 2.7 V
    :header-rows: 1
@@ -427,62 +466,85 @@ The locked stretch rows undershoot and overshoot ask for 60 mV.
      - Highest VOUT
      - Undershoot
      - Overshoot
+     - Settling after the rise and the fall
    * - tt_rtyp_ctyp, -40 C
-     - 1.1509 V
-     - 1.2549 V
-     - 50.4 mV
-     - 53.6 mV
+     - 1.1450 V
+     - 1.2643 V
+     - 56.2 mV
+     - 63.1 mV
+     - 2.14 and 1.05 us
    * - tt_rtyp_ctyp, 27 C
-     - 1.1427 V
-     - 1.2629 V
-     - 57.9 mV
-     - 62.3 mV
+     - 1.1383 V
+     - 1.2735 V
+     - 62.2 mV
+     - 72.9 mV
+     - 2.25 and 1.06 us
    * - tt_rtyp_ctyp, 125 C
-     - 1.1276 V
-     - 1.2759 V
-     - 71.9 mV
-     - 76.3 mV
+     - 1.1227 V
+     - 1.2885 V
+     - 76.8 mV
+     - 89.0 mV
+     - 2.43 and 1.91 us
    * - ss_rwcs_cwcs, -40 C
-     - 1.1472 V
-     - 1.2631 V
-     - 54.5 mV
-     - 61.3 mV
-   * - ss_rwcs_cwcs, 27 C
-     - 1.1385 V
-     - 1.2719 V
+     - 1.1392 V
+     - 1.2732 V
      - 62.5 mV
-     - 70.8 mV
+     - 71.5 mV
+     - 2.64 and 1.14 us
+   * - ss_rwcs_cwcs, 27 C
+     - 1.1324 V
+     - 1.2833 V
+     - 68.6 mV
+     - 82.2 mV
+     - 2.75 and 1.15 us
    * - ss_rwcs_cwcs, 125 C
-     - 1.1225 V
-     - 1.2865 V
-     - 77.5 mV
-     - 86.5 mV
+     - 1.1175 V
+     - 1.2999 V
+     - 82.4 mV
+     - 100.0 mV
+     - 2.96 and 2.10 us
    * - ff_rbcs_cbcs, -40 C
-     - 1.1544 V
-     - 1.2472 V
-     - 46.3 mV
-     - 46.5 mV
+     - 1.1503 V
+     - 1.2558 V
+     - 50.4 mV
+     - 55.1 mV
+     - 1.74 and 1.04 us
    * - ff_rbcs_cbcs, 27 C
-     - 1.1468 V
-     - 1.2543 V
-     - 53.4 mV
-     - 54.2 mV
+     - 1.1425 V
+     - 1.2641 V
+     - 57.6 mV
+     - 64.0 mV
+     - 1.84 and 1.49 us
    * - ff_rbcs_cbcs, 125 C
-     - 1.1326 V
-     - 1.2659 V
-     - 66.4 mV
-     - 66.9 mV
+     - 1.1277 V
+     - 1.2775 V
+     - 71.2 mV
+     - 78.5 mV
+     - 1.99 and 1.73 us
 
-At VIN 3.6 V each figure lies within 1.1 mV of its value at 2.7 V. The figures
-come from ``signoff run signoff/ldo.toml`` at commit 5bf9924 on 2026-12-25.
-The step is worst at ss_rwcs_cwcs and 125 C over the nine points of the row,
-with 33 mV left to the 1.32 V ceiling and 42 mV to the 1.08 V floor. Scratch
-runs of the same testbench at the other four corners of the short form and
-the three temperatures, on 2026-12-25 at commit 5bf9924, read 1.1231 V at
-least and 1.2829 V at most, both at ff_rwcs_cwcs and 125 C, so
-ss_rwcs_cwcs and 125 C is also the worst of all 21 points. The
-stretch rows miss at 8 of the 18 points for the undershoot and 12 for the
-overshoot.
+At VIN 3.6 V each voltage lies within 2.8 mV of its value at 2.7 V, and each
+settling time within 0.6 us. The figures come from scratch runs of the tran
+testbench at all 21 corners and temperatures of the short form on
+build/spice/ldo.spice at commit 8e5a6d7, on 2026-12-25, and the nine points
+of the table equal those of ``signoff run signoff/ldo.toml`` at commit
+686b42e. Over all 21 points VOUT stays within 1.1172 V and 1.3007 V, both at
+ss_rwcs_cwcs and 125 C with VIN 3.6 V, with 19 mV left to the 1.32 V ceiling
+and 37 mV to the 1.08 V floor. The settling time is 3.03 us at most after
+the rise and 2.19 us after the fall, both at the same point. The stretch rows
+miss at 12 of the 18 points of their corners for the undershoot and 16 for
+the overshoot.
+
+The output stage of this revision trades part of the overshoot for loop
+gain. Before the PMOS source got its own bias and the cascode was split, the
+worst point read 86.5 mV of overshoot with 35.0 dB of loop gain at 10 Hz
+with no load, and now it reads 100.7 mV with 60.3 dB. In scratch runs at
+ss_rwcs_cwcs and 125 C on 2026-12-25, about half of the 14 mV came from the
+PMOS source's gate PBS, which G lifts through the source's gate-drain
+capacitance while G rises, and the rest from the control device's rest
+current, 5.7 uA there against 6.3 uA before. A control device of 40 um
+instead of 20 um cut the overshoot there to 87.8 mV, but it also cut the
+no-load phase margin at ss_rbcs_cbcs, 125 C and VIN 2.7 V from 53.0 to
+47.6 deg, and the design keeps the margin.
 
 VSENSE left open
 ----------------
@@ -490,7 +552,7 @@ VSENSE left open
 If the sense line is broken, the divider pulls VSENSE to 0 V, the control
 device turns off, and without the clamp the loop would turn the pass device
 fully on and drive VOUT to VIN. The clamp then sees VOUT as its VSG. Once it
-carries more than the sink's current less the PMOS source's, about 5.6 uA,
+carries more than the sink's current less the PMOS source's, about 4.9 uA,
 into Q, the cascode's current
 falls below the PMOS source's, G rises, and VOUT settles near the clamp's
 threshold. The project's binding row sense_open holds VOUT at 1.32 V or less
@@ -537,7 +599,8 @@ signoff/ldo.limits.toml and adds the following.
      - the load step from 0.1 to 10 mA and back with 1 us edges at VIN 2.7
        and 3.6 V, for the binding rows step_low and step_high and the
        locked stretch rows undershoot and overshoot, at the three corners of
-       those rows and three temperatures
+       those rows and three temperatures. It also prints the settling time
+       to 1 % after each edge, which no row reads
    * - benches/sense.sp
      - VOUT with VSENSE open at VIN 3.6 V with no load and 10 mA, for the
        binding row sense_open
@@ -585,19 +648,20 @@ giesta.sim imports only the Python standard library.
 tests/test_ldo_loop.py runs both probes at tt, 27 C and VIN 2.7 V and holds
 them to 5 deg at each load. It also adds 2 pF from VOUT into G or into Q,
 paths that the VSENSE probe cannot cut, and checks that the probes then part
-by more than 5 deg (2.2, 10.1 and 33.4 deg at 0, 1 and 10 mA with G, 11.1,
-8.7 and 2.7 deg with Q, in its run on 2026-12-25). It forces current into
+by more than 5 deg (2.1, 7.6 and 31.4 deg at 0, 1 and 10 mA with G, 12.0,
+9.0 and 2.6 deg with Q, in its run on 2026-12-25). It forces current into
 G and Q for the sign check above. tests/test_ldo_schematic.py netlists the
 schematic and checks its pins, its primitives, that only the pass device,
 C_out and the clamp reach VOUT, and that no ideal element or m= is in it.
-tests/test_tran_bench.py and tests/test_sense_bench.py run the two new
-testbenches on stand-ins whose figures are worked out by hand.
+tests/test_tran_bench.py and tests/test_sense_bench.py run the tran and
+sense testbenches on stand-ins whose figures are worked out by hand, the
+settling times on a source behind an RC whose time constant is 1 us.
 
 Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` at commit
-5bf9924 on 2026-12-25, over the seven corners of the short form at -40, 27
+686b42e on 2026-12-25, over the seven corners of the short form at -40, 27
 and 125 C, and 40 mismatch samples at tt and 27 C. The verdict was SIGNOFF
 OPEN, with every miss in signoff/pending.
 
@@ -610,45 +674,47 @@ OPEN, with every miss in signoff/pending.
      - On the schematic
    * - vout
      - 1.176 to 1.224 V
-     - 1.1988 to 1.2022 V
+     - 1.1987 to 1.2021 V
    * - vout_mismatch
      - 1.176 to 1.224 V
-     - 1.1935 to 1.2069 V
+     - 1.1933 to 1.2068 V
    * - phase_margin
      - 45 deg or more
-     - 47.8 deg at least, at ff_rbcs_cbcs and -40 C with no load at VIN 3.6 V
+     - 53.0 deg at least, at ss_rbcs_cbcs and 125 C with no load at VIN 2.7 V
    * - step_low
      - 1.08 V or more
-     - 1.1225 V at least, at ss_rwcs_cwcs and 125 C at VIN 2.7 V
+     - 1.1172 V at least, at ss_rwcs_cwcs and 125 C at VIN 3.6 V
    * - step_high
      - 1.32 V or less
-     - 1.2865 V at most, at ss_rwcs_cwcs and 125 C at VIN 2.7 V
+     - 1.3007 V at most, at ss_rwcs_cwcs and 125 C at VIN 3.6 V
    * - sense_open
      - 1.32 V or less
-     - 0.686 to 0.925 V, the highest at ss_rbcs_cbcs and -40 C
+     - 0.660 to 0.905 V, the highest at ss_rbcs_cbcs and -40 C
    * - gain_margin (stretch)
      - 10 dB or more
      - not measured, because the phase stays above -180 deg up to 100 MHz
-       at every point (least -170.8 deg)
+       at every point (least -157.2 deg, and -179.9 deg with 100 pF)
    * - ugf (stretch)
      - none
-     - 2.20 to 87.6 MHz
+     - 1.95 to 81.1 MHz
    * - loop_gain_dc (stretch)
      - none
-     - 35.0 to 116.6 dB, the least at no load at ff_rbcs_cbcs and 125 C,
-       87.9 dB or more at 1 and 10 mA
+     - 60.3 to 122.2 dB, the least at no load at ff_rbcs_cbcs and 125 C with
+       VIN 3.6 V, 97.1 dB or more at 1 and 10 mA
    * - phase_margin_100p (stretch)
      - 45 deg or more
-     - 30.4 deg at least, at ss_rbcs_cbcs and 125 C, missed
+     - 34.3 deg at least, at ss_rbcs_cbcs and 125 C, missed
    * - undershoot (stretch)
      - 60 mV or less
-     - 45.6 to 77.5 mV, missed at ss_rwcs_cwcs and 125 C
+     - 50.4 to 82.7 mV, missed at 12 of 18 points, the most at ss_rwcs_cwcs
+       and 125 C
    * - overshoot (stretch)
      - 60 mV or less
-     - 45.8 to 86.5 mV, missed at ss_rwcs_cwcs and 125 C
+     - 55.1 to 100.7 mV, missed at 16 of 18 points, the most at ss_rwcs_cwcs
+       and 125 C
    * - probe_agreement (stretch)
      - 5 deg or less
-     - 0.015 deg or less at 0, 1 and 10 mA
+     - 0.016 deg or less at 0, 1 and 10 mA
    * - fault cm_deleted
      - phase_margin must fail
      - caught
@@ -656,54 +722,59 @@ OPEN, with every miss in signoff/pending.
      - vout must fail
      - caught
 
-The phase margin at 1 mA is 60.0 deg or more and at 10 mA 82.7 deg or more
-over the short form. At tt, 27 C and VIN 2.7 V both probes read 49.5 deg at
-3.09 MHz with no load, 64.8 deg at 23.5 MHz at 1 mA, and 85.5 deg at
-73.1 MHz at 10 mA (tests/test_ldo_loop.py). In the fault cm_deleted of the
-same run, every one of the 126 points without the 100 pF missed 45 deg, at
-8.3 to 38.0 deg.
+The phase margin at 1 mA is 56.2 deg or more and at 10 mA 82.6 deg or more
+over the short form, both least at ss_rbcs_cbcs and 125 C. At tt, 27 C and
+VIN 2.7 V the VSENSE probe reads 54.03 deg at 2.84 MHz with no load,
+61.92 deg at 21.6 MHz at 1 mA and 85.55 deg at 67.8 MHz at 10 mA, and the
+probe at the pass gate 54.01, 61.91 and 85.55 deg at the same frequencies
+(tests/test_ldo_loop.py, 2026-12-25). In the fault cm_deleted of the same
+signoff run, every one of the 126 points without the 100 pF missed 45 deg,
+at 1.5 to 42.8 deg. In the fault divider_skew VOUT read 1.1420 to 1.1453 V.
 
-The whole run took 154 s of wall time with ``-j 6`` on 2026-12-25, 111 s
-for the rows and 42 s for the two faults, on a machine whose other cores
-were busy. In the scratch runs above, one run of the tran testbench, both
-VIN points at one corner and temperature, took 24 to 31 s on one core, six
-runs at a time.
+The whole run took 192 s of wall time with ``-j 5`` on 2026-12-25, 128 s
+for the rows and 63 s for the two faults, on a machine whose other cores
+were busy. One run of the tran testbench, both VIN points at one corner and
+temperature, took 26 to 29 s on one core in the scratch runs of the 21
+points above, four at a time.
 
 Checks outside the testbenches
 ------------------------------
 
 The rows load_reg, line_reg, dropout and iq have no testbench yet. These
 figures come from scratch ngspice decks on build/spice/ldo.spice at commit
-5bf9924 that are not in the repository, run on 2026-12-25. They are design
+8e5a6d7 that are not in the repository, run on 2026-12-25. They are design
 checks, not sign-off figures.
 
-- The current into VIN with no load was 28.7 to 53.0 uA over the 21 corners
+- The current into VIN with no load was 30.2 to 55.9 uA over the 21 corners
   and temperatures at VIN 2.7, 3.3 and 3.6 V, the most at ss_rbcs_cbcs,
   125 C and 3.6 V, against the row's 60 uA.
 - At 10 mA, with VIN swept down from 2.7 V in 5 mV steps, VOUT first fell
-  2 % below its value at 2.7 V at a dropout of 178 to 314 mV over the 21
+  2 % below its value at 2.7 V at a dropout of 181 to 324 mV over the 21
   corners and temperatures, the most at ss_rbcs_cbcs and 125 C. The pass
-  gate was then at 0.075 to 0.13 V.
-- From the vout testbench's figures of the signoff run, load regulation
-  was 0.02 mV/mA or less and line regulation 0.05 mV/V or less over the 21
-  corners and temperatures. Those figures are printed to 6 digits, so they
-  resolve 10 uV.
+  gate was then at 0.079 to 0.149 V.
+- From the vout testbench's figures of the signoff run at commit 686b42e,
+  load regulation was 0.01 mV/mA or less and line regulation 0.03 mV/V or
+  less over the 21 corners and temperatures and the 40 samples. Those
+  figures are printed to 6 digits, so they resolve 10 uV.
 
 Known limits
 ------------
 
 - The current into VIN is budgeted at 49 uA at the worst corner in the plan.
-  The output stage carries 17.7 and 5.5 uA instead of the budget's 10 and
-  4 uA, so that the load step keeps its margin at ss and 125 C, and the worst
-  corner reads 53.0 uA in the scratch check above.
-- The loop gain at 10 Hz with no load falls to 35.0 dB at ff_rbcs_cbcs and
-  125 C, below the 60 dB that the plan names for every load. The 1 mA point,
-  which sets load regulation, reads 87.9 dB or more.
-- The load step misses the 60 mV stretch rows at the hot and slow corners,
-  while it holds the binding window of 1.08 to 1.32 V.
+  The output stage carries 18.4 and 4.9 uA instead of the budget's 10 and
+  4 uA, so that the load step keeps its margin at ss and 125 C, and its two
+  added biases take 2 uA more. The worst corner reads 55.9 uA in the
+  scratch check above, against the row's 60 uA.
+- The loop gain at 10 Hz with no load is 60.3 dB at ff_rbcs_cbcs, 125 C and
+  VIN 3.6 V, only 0.3 dB above the 60 dB that the plan names for every load.
+- The load step misses the 60 mV stretch rows at most points, while it holds
+  the binding window of 1.08 to 1.32 V with 19 mV to spare at the ceiling.
+- The PMOS source xsrc is 864 um by 8 um, about 6,900 um2 of gate, and its
+  gate PBS settles through one unit current on that gate's capacitance. The
+  start-up hold of the pass gate must cover the time PBS takes at power-up.
 - The pass gate's hold at power-up and the start-up testbench are not built
   yet, so row startup_peak stands in signoff/pending.
-- The worst mismatch sample lies 17.1 mV inside the vout window.
+- The worst mismatch sample lies 17.2 mV inside the vout window.
 - ngspice takes a node named GND as ground even inside a subcircuit, so the
   regulator's and the bias core's GND pins are joined to the deck's ground
   whatever you connect to them.
@@ -711,4 +782,4 @@ Known limits
   giesta/sim/probes.py moves the pass device's gate to a net of its own. It
   is not a second schematic, so it cannot drift from blocks/ldo.sch.
 - The stb testbench sweeps to 100 MHz, and the loop crosses at up to
-  87.6 MHz at 10 mA. A crossing above the sweep voids its run.
+  81.1 MHz at 10 mA. A crossing above the sweep voids its run.
