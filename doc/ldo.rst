@@ -731,6 +731,17 @@ probe at the pass gate 54.01, 61.91 and 85.55 deg at the same frequencies
 signoff run, every one of the 126 points without the 100 pF missed 45 deg,
 at 1.5 to 42.8 deg. In the fault divider_skew VOUT read 1.1420 to 1.1453 V.
 
+A review drew eight faults at random on the schematic netlist (seed
+20261225). Two were in the source follower of the earlier output stage,
+which no longer exists. Two more lie in the bias core and survive, and
+signoff/pending lists them as giesta:survivor rows. With XMN3_3 four times
+wider, ``signoff run signoff/ldo.toml`` on the faulted schematic moved no
+figure past its last printed digit, because the XMN3 stack only sets NC,
+the gate of the start-up's pull-up. With the source of XMN2_4 open, the
+core's current fell by 6.8 % and step_high rose from 1.3007 to 1.3042 V,
+still within its row. No row bounds the core's current from below. Both
+runs were made on 2026-12-25 on the netlist of commit 686b42e.
+
 The whole run took 192 s of wall time with ``-j 5`` on 2026-12-25, 128 s
 for the rows and 63 s for the two faults, on a machine whose other cores
 were busy. One run of the tran testbench, both VIN points at one corner and
