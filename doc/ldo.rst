@@ -740,7 +740,7 @@ figure past its last printed digit, because the XMN3 stack only sets NC,
 the gate of the start-up's pull-up. With the source of XMN2_4 open, the
 core's current fell by 6.8 % and step_high rose from 1.3007 to 1.3042 V,
 still within its row. No row bounds the core's current from below. Both
-runs were made on 2026-12-25 on the netlist of commit 686b42e.
+runs were made on 2026-12-25 on the schematic of commit 343c7ef.
 
 The whole run took 192 s of wall time with ``-j 5`` on 2026-12-25, 128 s
 for the rows and 63 s for the two faults, on a machine whose other cores
