@@ -28,8 +28,8 @@ Pins
    * - VOUT
      - regulated output, 1.2 V
    * - VSENSE
-     - sense input, which you tie to VOUT at the load. It draws the divider's
-       current and the control device's, about 14 uA.
+     - sense input, which you must tie to VOUT at the load. It draws the
+       divider's current and the control device's, about 13 uA.
 
 VSENSE is the only node where the loop senses the output. The divider's top,
 the control device and both compensation capacitors that sense the output
@@ -553,12 +553,16 @@ If the sense line is broken, the divider pulls VSENSE to 0 V, the control
 device turns off, and without the clamp the loop would turn the pass device
 fully on and drive VOUT to VIN. The clamp then sees VOUT as its VSG. Once it
 carries more than the sink's current less the PMOS source's, about 4.9 uA,
-into Q, the cascode's current
-falls below the PMOS source's, G rises, and VOUT settles near the clamp's
-threshold. The project's binding row sense_open holds VOUT at 1.32 V or less
-with VSENSE open at VIN 3.6 V, with no load and with 10 mA. In normal use
-VSENSE equals VOUT, the clamp's VSG is zero, and the probe agreement below
-shows that it adds no path around the probe.
+into Q, the cascodes' current falls below the PMOS source's, G rises, and
+VOUT settles near the clamp's threshold. The project's binding row
+sense_open holds VOUT at 1.32 V or less with VSENSE open at VIN 3.6 V, with
+no load and with 10 mA. In normal use VSENSE equals VOUT, the clamp's VSG is
+zero, and the probe agreement below shows that it adds no path around the
+probe.
+
+The clamp only protects the load. With VSENSE open the regulator does not
+regulate, and VOUT sits at 0.660 to 0.905 V over the short form, so you must
+connect VSENSE to VOUT.
 
 Verification
 ------------
