@@ -5,7 +5,6 @@ import cmath
 import math
 import os
 import re
-import shutil
 import sys
 import time
 from dataclasses import dataclass
@@ -313,8 +312,8 @@ def parse_output(output, sections):
 def run_operating_point(folder, header, netlist, plan):
     """Run the operating-point deck and return the figures of each section by name."""
     deck = operating_deck(header, netlist, plan)
-    shutil.copy(kit_folder() / ".spiceinit", folder / ".spiceinit")
     try:
+        ngspice.copy_spiceinit(folder)
         output = ngspice.run_deck(folder, "poles.sp", deck)
     except ngspice.RunError as error:
         raise StudyError(str(error)) from None
