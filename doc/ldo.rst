@@ -779,7 +779,10 @@ Known limits
   The output stage carries 18.4 and 4.9 uA instead of the budget's 10 and
   4 uA, so that the load step keeps its margin at ss and 125 C, and its two
   added biases take 2 uA more. The worst corner reads 55.9 uA in the
-  scratch check above, against the row's 60 uA.
+  scratch check above, against the row's 60 uA. A variant with 90 fingers
+  in xsrc and 21 units in xsink read 51.5 uA there, but its signoff run on
+  2026-12-25 lowered the no-load phase margin to 49.8 deg at ff_rbcs_cbcs
+  and -40 C, and the design keeps the margin for the layout's parasitics.
 - The loop gain at 10 Hz with no load is 60.3 dB at ff_rbcs_cbcs, 125 C and
   VIN 3.6 V, only 0.3 dB above the 60 dB that the plan names for every load.
 - The load step misses the 60 mV stretch rows at most points, while it holds
