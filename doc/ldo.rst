@@ -424,7 +424,8 @@ VSENSE, which moved the model by up to 8 % near 30 MHz in another such
 variant. It takes the upper cascode xcas2 into G's conductance and
 capacitance and leaves out the node C2 between the cascodes. The pole of C2,
 the upper cascode's gm and gmb over the 51 fF of device capacitance there,
-lies near 660 MHz at 10 mA at tt and 27 C, ten times the crossover.
+lies near 660 MHz at 10 mA at tt and 27 C, ten times the crossover, in a
+scratch operating point of the netlist of 2026-12-25.
 
 The r3_cmc model of rppd reports no capacitance, so the analysis measures one
 ladder unit's capacitance to the substrate in an AC run in the same deck, and
