@@ -70,7 +70,8 @@ Regulator in 65-nm CMOS Technology", section 5.3.2.
   a lower overdrive than 18 units on PB would. At ff_rbcs_cbcs, 125 C and
   VIN 3.6 V with no load the pass gate leaves it 0.29 V, and its saturation
   voltage is 0.18 V there, against 0.28 V for the 18 units of 4 um by 4 um
-  on PB that it replaced.
+  on PB that it replaced, in scratch operating points of the netlists of
+  commits 33312b2 and 8e5a6d7 on 2026-12-25.
 - The pass device xpass is the primitive pass_ldo, 848 um of sg13_hv_pmos
   at L 0.45 um, sized at ss and 125 C with VIN at 1.55 V.
 - The divider xlad is the primitive ladder_rppd, 40 rppd units of 1.2 by
