@@ -4,6 +4,7 @@
 # make test       unit tests, then signoff on the primitives and the regulator, then the pending list
 # make signoff    signoff run on the primitives and the regulator
 # make check-layout  dummies and closed guard rings of every cell that holds a mirror or pair
+# make test-dc    tests of the dc testbench, its post script and the regulation study
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -23,7 +24,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # /tmp, such as signoff's fault copies, break each other's PCells.
 SCRATCH := $(CURDIR)/build/tmp
 
-.PHONY: all views gds spice sym lef probe test unit check-layout signoff signoff-full tools clean
+.PHONY: all views gds spice sym lef probe test unit test-dc check-layout signoff signoff-full tools clean
 
 all: gds spice sym lef
 
@@ -86,6 +87,10 @@ check-layout: gds
 
 unit: .venv/installed
 	$(PYTHON) -m pytest -q tests
+
+# Run the tests of the dc testbench, its post script and the regulation study
+test-dc: .venv/installed
+	$(PYTHON) -m pytest -q tests/test_dc_bench.py tests/test_regulation.py
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -1,0 +1,68 @@
+"""Current into VIN by branch"""
+
+import pytest
+
+from giesta.study import budget
+from giesta.study.budget import BudgetError
+
+
+def figures(scale=1.0, supply=None):
+    """Return printed figures where every PMOS draws 1 uA, and the supply gives their sum times scale."""
+    paths = [path for group in (*budget.BRANCHES.values(), *budget.FED.values()) for path in group]
+    found = {budget.model(path).lower(): 1e-6 for path in paths}
+    count = sum(len(paths) for paths in budget.BRANCHES.values())
+    found["supply_a"] = supply if supply is not None else count * 1e-6 * scale
+    return found
+
+
+def test_budget_by_hand():
+    # 4 + 2 + 1 + 1 + 2 + 8 devices of 1 uA each draw from VIN; the pass device feeds 1 + 1 uA
+    currents, supply = budget.budget(figures())
+    assert currents["bias core"] == pytest.approx(4e-6)
+    assert currents["pass device"] == pytest.approx(8e-6)
+    assert currents["divider and other loads of VOUT"] == pytest.approx(6e-6)
+    assert supply == pytest.approx(18e-6)
+
+
+@pytest.mark.parametrize("scale, fails", [(1.0019, False), (1.0021, True), (0.9981, False), (0.9979, True)])
+def test_branches_must_add_up_to_the_supply(scale, fails):
+    if fails:
+        with pytest.raises(BudgetError):
+            budget.budget(figures(scale))
+    else:
+        budget.budget(figures(scale))
+
+
+def test_a_device_that_conducts_backwards_fails():
+    found = figures()
+    found[budget.model("xsrc").lower()] = -1e-6
+    with pytest.raises(BudgetError, match="xsrc conducts from drain to source"):
+        budget.budget(found)
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "supply_a = 1e-5\n",
+    "supply_a = 1e-5\nsupply_a = 1e-5\n",
+    "supply_a = oops\n",
+    "supply_a = nan\n",
+])
+def test_missing_or_garbled_output_fails(output):
+    with pytest.raises(BudgetError) as error:
+        budget.parse(output)
+    print(error.value)
+
+
+def test_corner_name_must_be_of_the_short_form():
+    with pytest.raises(BudgetError):
+        budget.corner_lines("nokit_rtyp_ctyp", 27, "/models")
+    assert budget.corner_lines("ss_rbcs_cbcs", 125, "/models")[:3] == [
+        ".lib /models/cornerMOShv.lib mos_ss", ".lib /models/cornerRES.lib res_bcs", ".lib /models/cornerCAP.lib cap_bcs"]
+
+
+def test_regulator_at_tt_adds_up(tmp_path):
+    # Run the schematic: the branches must add up to the supply's current within 0.2 %
+    currents, supply, vout = budget.run(tmp_path, "tt_rtyp_ctyp", 27, vin=2.7)
+    print({branch: round(value * 1e6, 2) for branch, value in currents.items()}, supply)
+    assert 20e-6 < supply < 60e-6
+    assert currents["clamp"] < 0.01 * currents["control device"]
