@@ -2,9 +2,15 @@ Regulator dc testbench
 * Feed the regulator with an ideal reference and tie VSENSE to VOUT at the load.
 * VIN is vsupply's value plus a drop that the dropout sweep's index sets: 0
 * at index 0, down by 50 mV a step to -1 V at index 20, then by 5 mV a step
-* to -1.45 V at index 110. Every other sweep leaves the index at 0.
+* to -1.45 V at index 110. The index is 0 at every operating point and in
+* the dc sweeps. In the transient run it climbs by 1 from 0.5 to 1.5 us
+* after every multiple of 10 us, so that VIN has held each step for 8.5 us
+* at the next multiple, where the run reads it. The index follows clock,
+* which is the time in us in the transient run and 0 elsewhere, because
+* ngspice gives a B source's time the swept value in a dc sweep.
 vsupply vin drop {vdd}
-vdrop_index drop_index 0 0
+vclock clock 0 dc 0 pwl(0 0 1100u 1100)
+bdrop_index drop_index 0 v = floor((v(clock) - 0.5) / 10) + min(1, 10 * ((v(clock) - 0.5) / 10 - floor((v(clock) - 0.5) / 10)))
 bdrop drop 0 v = pwl(v(drop_index), 0,0, 20,-1, 110,-1.45)
 vref vref 0 0.6
 xldo vin 0 vref vout vout ldo
@@ -17,12 +23,10 @@ vload_index load_index 0 0
 bload_set load_set 0 v = pwl(v(load_index), 0,0, 1,10u, 2,1m, 3,10m)
 bload vout 0 i = v(load_set) * (v(vout) > 0.1 ? 1 : max(v(vout), 0) / 0.1)
 
-* Let each point of a dc sweep take up to 400 Newton iterations. With the
-* default 50, the dropout sweep stopped at tt and -40 C at VIN 1.275 V, where
-* VOUT had fallen to 0.33 V and the bias core was turning off.
-* Solve each point to 1e-5 of its voltages. With the default 1e-3, one point
-* of a load sweep read 25 uV off, 5 % of what load_reg allows at 1 mA.
-.options itl2=400 reltol=1e-5
+* Solve each point to 1e-6 of its voltages and to 10 nV. With the default
+* 1e-3, one point of a load sweep read 25 uV off, 5 % of what load_reg
+* allows at 1 mA, and with 1e-5 another read 3.5 uV off.
+.options reltol=1e-6 vntol=1e-8
 
 * Give no .nodeset or .ic, so that a bias core that stays off shows as a
 * failed row. Each dc sweep starts from its own operating point search.
@@ -44,13 +48,14 @@ foreach vin 2.7 3.3 3.6
   echo "dc: wrote dc_vin{$vin}.data"
 end
 
-* Dropout: VIN swept down from 2.7 to 1.25 V at 10 mA. The sweep ends
-* above VIN 1.2 V, where the bias core turns off at a fold that no dc sweep
-* can follow, and a regulator that holds VOUT to 1.25 V fails the post
-* script instead.
+* Dropout: VIN stepped down from 2.7 to 1.25 V at 10 mA, read at the end of
+* each step. A dc sweep cannot follow the bias core where it turns off below
+* VIN 1.2 to 1.4 V and voids the run, while this run goes on through it and
+* read the same dropout as a dc sweep to 0.01 mV where both ran.
 alter vsupply dc = 2.7
 alter vload_index dc = 3
-dc vdrop_index 0 110 1
+tran 10u 1100u 0 100n
+linearize v(vin) v(load_set) v(vout) i(vsupply)
 let vin_v = v(vin)
 let load_a = v(load_set)
 let vout_v = v(vout)

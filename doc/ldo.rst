@@ -610,12 +610,26 @@ signoff/ldo.limits.toml and adds the following.
    * - benches/sense.sp
      - VOUT with VSENSE open at VIN 3.6 V with no load and 10 mA, for the
        binding row sense_open
+   * - benches/dc.sp and benches/post/dc.py
+     - a dc sweep of the load over 0, 10 uA, 1 mA and 10 mA at VIN 2.7, 3.3
+       and 3.6 V, and a dc sweep of VIN down from 2.7 V at 10 mA, in 50 mV
+       steps to 1.7 V and 5 mV steps to 1.25 V. The post script prints
+       load_reg, line_reg, dropout and iq and the stretch rows
+       load_reg_mv_per_a and load_reg_pct for every point, and names the
+       worst point of each
    * - startup_peak
      - the project's binding row on peak VOUT at power-up (1.32 V or less),
        whose testbench is not written yet
    * - faults cm_deleted and divider_skew
      - Cm deleted from the schematic must fail phase_margin, and the divider
        tap moved from T20 to T21 must fail vout
+   * - fault pass_quarter
+     - the pass array cut to 2 of its 4 columns and 1 of its 2 rows, a
+       quarter of its 848 um, in tests/cases/primitives.toml, so that its
+       layout and netlist both follow. dropout must fail
+   * - fault regulation_sign
+     - the post script of the dc testbench passes the two VOUT values to the
+       percentage in the wrong order, and ``make test-dc`` must fail
    * - ``[spice] options = "rshunt=1e13 noopiter"``
      - 10 Tohm from every node to ground, and gmin stepping from the start of
        every operating point. Without the shunt a Newton step can leave an
@@ -628,7 +642,25 @@ The load in the regulator testbenches is a current sink that turns into a
 resistor below 100 mV, so that an operating point search or a collapsing
 output cannot pull VOUT far below 0 V.
 
-benches/post/stb.py and benches/probes.py are the scripts that signoff runs.
+The dc testbench solves each point to a relative tolerance of 1e-5 and lets
+it take 400 Newton iterations. With ngspice's default tolerance of 1e-3, one
+point of a load sweep at ff_rbcs_cbcs and 125 C read 25 uV low, which is
+5 % of what load_reg allows between 10 uA and 1 mA. With the default 50
+iterations, the VIN sweep stopped at tt and -40 C at VIN 1.275 V, where VOUT
+had already collapsed. The VIN sweep ends at 1.25 V, because below about
+1.2 V the bias core turns off at a fold that a dc sweep cannot follow. At
+ff_rwcs_cwcs and -40 C, neither 1000 iterations nor 200 gmin and source
+steps got the sweep past VIN 1.185 V in scratch runs. VOUT falls
+2 % at VIN 1.35 to 1.49 V over the short form, and a regulator that still
+holds VOUT at 1.25 V voids the run, so the row fails rather than passes.
+The regulation figures lie 100 to 10,000 times below their limits, which
+signoff takes for a missing unit prefix, so the bench lists
+load_reg_mv_per_ma and line_reg_mv_per_v as printed. tests/test_dc_bench.py
+runs the testbench and its post script on a stand-in whose every figure is
+worked out by hand.
+
+benches/post/stb.py, benches/post/dc.py and benches/probes.py are the
+scripts that signoff runs.
 The code behind them is in the package giesta.sim, which giesta.study.poles
 uses as well.
 
@@ -647,9 +679,20 @@ uses as well.
    * - giesta/sim/probes.py
      - the decks that probe the loop between VOUT and VSENSE and at the pass
        gate, and the netlist copy with the pass gate cut
+   * - giesta/study/regulation.py
+     - load regulation in mV/mA, mV/A and % and line regulation in mV/V by
+       the definitions of Table 6.8 of "A Silicon Carbide Linear Voltage
+       Regulator for High Temperature Applications", the dropout by the 2 %
+       rule, and the reading of the dc testbench's data files.
+       tests/test_regulation.py reproduces the table's load regulation
+       column from its VOUT column (14.76 V to 14.66 V gives 0.68 %)
+   * - giesta/study/budget.py
+     - the current into VIN by branch from the PMOS devices that draw from
+       VIN, which must add up to the supply's current within 0.2 %
 
-signoff runs the two scripts with the system python3, not with .venv, so
-giesta.sim imports only the Python standard library.
+signoff runs these scripts with the system python3, not with .venv, so
+giesta.sim and giesta.study.regulation import only the Python standard
+library.
 
 tests/test_ldo_loop.py runs both probes at tt, 27 C and VIN 2.7 V and holds
 them to 5 deg at each load. It also adds 2 pF from VOUT into G or into Q,

@@ -1,5 +1,6 @@
 """dc testbench and its post script on a stand-in regulator"""
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from bench_runner import bench_body, run_post_script, simulate
+from giesta.study import budget, regulation
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dc.sp"
@@ -143,3 +145,34 @@ def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, 
     status, output, figures = run_post_script(ROOT, SCRIPT, tmp_path)
     assert status != 0
     assert "the run is void" in output
+
+
+def test_stepped_dropout_equals_a_dc_sweep_on_the_schematic(tmp_path):
+    """The transient steps of the dropout run read what a dc sweep of VIN reads, at tt and 27 C."""
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    netlist = ROOT / "build" / "spice" / "ldo.spice"
+    assert netlist.is_file(), "make spice writes the regulator's netlist"
+    header = [".param vdd = 3.3", *budget.corner_lines("tt_rtyp_ctyp", 27, kit), f".include {netlist}"]
+
+    # Run the testbench and its post script
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    result = simulate(bench, "dc testbench on the schematic", header, bench_body(DECK, "$ROOT", str(ROOT)))
+    assert not result.failed, result.output[-2000:]
+    status, output, figures = run_post_script(ROOT, SCRIPT, bench)
+    assert status == 0, output
+
+    # Sweep VIN down from 2.7 V in 5 mV steps in one dc sweep, at 10 mA
+    sweep = tmp_path / "sweep"
+    sweep.mkdir()
+    body = ["vsupply vin 0 2.7", "vref vref 0 0.6", "xldo vin 0 vref vout vout ldo", "iload vout 0 dc 10m",
+            ".options reltol=1e-6 vntol=1e-8", ".control", "set numdgt = 15", "set wr_singlescale",
+            "dc vsupply 2.7 1.3 -0.005", "wrdata sweep.data v(vout)", ".endc"]
+    result = simulate(sweep, "dc sweep of VIN on the schematic", header, body)
+    assert not result.failed, result.output[-2000:]
+    rows = [line.split() for line in (sweep / "sweep.data").read_text().split("\n") if line.strip()]
+    points = [regulation.Point(float(vin), 10e-3, float(vout), 0.0) for vin, vout in rows]
+    wanted = regulation.dropout(points)
+    print(f"dropout: stepped {figures['dropout_mv'][0]:.4f} mV, dc sweep {wanted.dropout_mv:.4f} mV "
+          f"at VIN {wanted.point.vin_v:.3f} V")
+    assert figures["dropout_mv"][0] == pytest.approx(wanted.dropout_mv, abs=0.1)
