@@ -54,7 +54,9 @@ end
 * read the same dropout as a dc sweep to 0.01 mV where both ran.
 alter vsupply dc = 2.7
 alter vload_index dc = 3
-tran 10u 1100u 0 100n
+* Take steps of 200 ns at most. Steps of 100 ns read within 3 uV of these
+* and took 35 % longer.
+tran 10u 1100u 0 200n
 linearize v(vin) v(load_set) v(vout) i(vsupply)
 let vin_v = v(vin)
 let load_a = v(load_set)

@@ -61,10 +61,14 @@ them.
        signoff/ldo.toml. With the Miller capacitor Cm deleted, every one of
        the 126 phase margin values of the schematic misses 45 deg, at 1.5 to
        42.8 deg (``signoff run signoff/ldo.toml`` at commit 686b42e,
-       2026-12-25). The rest stand under giesta:fault:pass_quarter,
+       2026-12-25). pass_quarter cuts the pass array's case to a quarter
+       and must fail dropout, which it does at all 21 points of the short
+       form (640 to 1198 mV), and regulation_sign flips the sign of the load
+       regulation in the dc post script, which ``make test-dc`` must catch.
+       The pass array's fault on the extracted regulator stands under
+       giesta:fault:pass_quarter, and the rest under
        giesta:fault:ring_removed_ldo, giesta:fault:ring_removed_bias,
-       giesta:fault:pair_short_lvs, giesta:fault:pair_short_vout and
-       giesta:fault:regulation_sign.
+       giesta:fault:pair_short_lvs and giesta:fault:pair_short_vout.
    * - R3. The layout check would find every n-well ring open
      - serious
      - The kit's ntap1 draws no nSD, so a check that looks for Activ with pSD
@@ -126,7 +130,11 @@ them.
        against the 60 uA limit.
      - The budget is set at the worst corner, and the bias block puts no
        absolute window on its core current.
-     - ldo:\* (row iq at ss, bcs, 125 C)
+     - Row iq/schematic, from the dc testbench at every point of the short
+       form. The most is 55.9 uA at ss_rbcs_cbcs, 125 C and VIN 3.6 V
+       (``signoff run signoff/ldo.toml`` at commit 5be0407, 2026-12-25),
+       and doc/ldo.rst gives the branches there from giesta.study.budget.
+       The extracted regulator stands under ldo:\*.
    * - R8. The dropout sizing has no margin
      - serious
      - The dropout row reads VIN near 1.55 V, where 600 um of pass device gave
@@ -135,11 +143,16 @@ them.
      - The pass array is sized at ss 125 C and VIN 1.55 V with the driver's
        lowest gate level and its straps, and the bias, amplifier and driver
        work from VIN 1.5 V at every corner.
-     - ldo:\* (row dropout at ss 125 C and ss -40 C). The pass device
-       alone is covered by the project's row pass_current in
-       signoff/primitives.toml, which holds pass_ldo (848 um at 0.45 um)
-       to 10 mA or more at S 1.55 V, G 0.1 V and D 1.176 V, with its
-       extracted straps, at every corner and temperature, and by the row
+     - Row dropout/schematic at every point of the short form: 324.2 mV at
+       most, at ss_rbcs_cbcs and 125 C, and 267.3 and 268.5 mV at the two ss
+       corners at -40 C (``signoff run signoff/ldo.toml`` at commit 5be0407,
+       2026-12-25). In scratch dc sweeps of VIN in the same steps, the bias
+       core's unit current at VIN 1.5 V equalled its value at 2.7 V at both
+       ss corners at -40 and 125 C. The extracted regulator stands under
+       ldo:\*. The pass device alone is covered by the project's row
+       pass_current in signoff/primitives.toml, which holds pass_ldo (848 um
+       at 0.45 um) to 10 mA or more at S 1.55 V, G 0.1 V and D 1.176 V, with
+       its extracted straps, at every corner and temperature, and by the row
        pass_strap, which holds the straps below 1 ohm.
    * - R9. Start-up is checked at one ramp rate
      - serious
@@ -246,19 +259,19 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
      - The pass gate's pull-up is the PMOS source xsrc of the folded flipped
        follower, a current source whose current is not a copy of the pass
        device's. The row vout/schematic holds VOUT at no load at every
-       corner. Row iq stands under ldo:spec:iq until the dc testbench exists,
-       and a scratch check read 55.9 uA at the worst corner.
+       corner. Row iq/schematic reads 55.9 uA at most (``signoff run
+       signoff/ldo.toml`` at commit 5be0407, 2026-12-25).
    * - R17. 50 dB from VSENSE to the gate is too little for load regulation
      - serious
      - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
        125 C, so 50 dB gives 0.58 to 0.96 mV/mA against 0.5 mV/mA.
      - At least 60 dB, checked with an operating-point sweep over corners.
-     - ldo:spec:load_reg, until the dc testbench exists. The stretch row
-       loop_gain_dc/schematic prints the loop gain at 10 Hz, 60.3 dB or more
-       at every load and point of the short form, the least with no load at
-       ff_rbcs_cbcs and 125 C, and 97.1 dB or more at 1 and 10 mA. The vout
-       testbench's figures give 0.01 mV/mA or less between 10 uA and 1 or
-       10 mA.
+     - Row load_reg/schematic reads 0.0044 mV/mA at most over the short
+       form (``signoff run signoff/ldo.toml`` at commit 5be0407,
+       2026-12-25). The stretch row loop_gain_dc/schematic prints the loop
+       gain at 10 Hz, 60.3 dB or more at every load and point of the short
+       form, the least with no load at ff_rbcs_cbcs and 125 C, and 97.1 dB
+       or more at 1 and 10 mA.
    * - R18. The CI budget had no real margin
      - serious
      - With the measured run times instead of targets, the budget came to 56
@@ -266,9 +279,11 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
      - The budget uses measured times, each bench is timed on its first
        schematic and extracted runs, and a projection past 50 minutes on 2
        cores reopens the plan before more benches are added.
-     - The schematic runs, the tran testbench's included, are timed in
-       doc/ldo.rst, and CI's wall time is printed by .ci/run. The extracted
-       runs stand under ldo:\*.
+     - Every testbench of the schematic, dc and tran included, is timed on
+       one core in doc/ldo.rst (Run times), which projects about 22 minutes
+       of CI on 2 cores today and about 40 minutes with the start-up, supply
+       gain, extractions and extracted runs still to come. CI's wall time is
+       printed by .ci/run. The extracted runs stand under ldo:\*.
    * - R19. Moving the divider tap by one unit may not fail the VOUT row
      - minor
      - With 120 units, one unit moves VOUT to 1.2203 or 1.1803 V, inside the
@@ -325,8 +340,8 @@ review of that change found R20 to R23, all serious.
        transient rows run at the corners of the locked load-step rows in CI.
      - The rows step_low and step_high run at tt_rtyp_ctyp, ss_rwcs_cwcs and
        ff_rbcs_cbcs at three temperatures, and one run of the tran testbench
-       took 26 to 29 s on one core in scratch runs (doc/ldo.rst). The start-up testbench stands
-       under ldo:spec:startup_peak.
+       took 26 to 29 s on one core in scratch runs (doc/ldo.rst). The
+       start-up testbench stands under ldo:spec:startup_peak.
    * - R23. With VSENSE left open, VOUT goes to VIN
      - serious
      - The divider pulls VSENSE to 0 V and the loop turns the pass device fully

@@ -125,52 +125,79 @@ no load, 0.29 V at ff_rbcs_cbcs and 125 C. Both figures come from scratch
 operating points on the netlist of 2026-12-25, which are not in the
 repository.
 
-.. list-table:: Branch currents with no load at tt, 27 C and VIN 2.7 V
+Current budget
+~~~~~~~~~~~~~~
+
+The table gives the current into VIN by branch with no load at VIN 3.6 V,
+the highest VIN of row iq. It is taken at tt and 27 C and at ss_rbcs_cbcs
+and 125 C, where the dc testbench reads the most current over the short
+form. ``.venv/bin/python -m giesta.study.budget`` printed it on 2026-12-25
+from build/spice/ldo.spice as ``make spice`` writes it at commit 5be0407.
+The study reads the drain current of every PMOS device that draws from VIN,
+and it refuses a result whose branches do not add up to the supply's
+current within 0.2 %. The last column is the budget that the plan set.
+
+.. list-table:: Current into VIN with no load at VIN 3.6 V, in uA
    :header-rows: 1
-   :widths: 50 20 30
+   :widths: 40 15 15 30
 
    * - Branch
-     - Current
-     - Devices
-   * - PMOS source into G, and the cascodes
-     - 18.4 uA
-     - xsrc, xcas2, xcas
-   * - sink from Q
-     - 23.3 uA
-     - xsink
-   * - control device
-     - 4.9 uA
-     - xmc
-   * - divider
-     - 8 uA
-     - xlad
-   * - tail of the pair
-     - 2.0 uA
-     - xt0, xt1
-   * - lower cascode's bias
-     - 1.0 uA
-     - xcbs, xcbd
-   * - upper cascode's bias
-     - 1.0 uA
-     - xbs2, xbd2a, xbd2b
-   * - PMOS source's bias
-     - 1.0 uA
-     - xnbs, xpbs
-   * - bias core, the rest of the current into VIN
-     - 3.0 uA
-     - xcore
-   * - current into VIN
-     - 39.2 uA
+     - tt, 27 C
+     - ss_rbcs_cbcs, 125 C
+     - plan, tt 27 C and worst corner
+   * - bias core (xcore)
+     - 3.1
+     - 4.5
+     - 6 and 9
+   * - first stage, the tail (xt0, xt1)
+     - 2.0
+     - 3.0
+     - 6 and 9
+   * - PMOS source into G (xsrc)
+     - 19.1
+     - 27.7
+     - 10 and 15
+   * - its bias diode (xpbs)
+     - 1.1
+     - 1.5
      -
+   * - cascode biases (xcbs, xbs2)
+     - 2.0
+     - 3.0
+     -
+   * - pass device (xpass), of which
+     - 12.6
+     - 16.3
+     -
+   * - the control device (xmc)
+     - 4.6
+     - 7.6
+     - 4 and 6
+   * - the clamp (xclamp)
+     - 0.0
+     - 0.0
+     -
+   * - the divider (xlad)
+     - 8.0
+     - 8.7
+     - 8 and 10
+   * - current into VIN
+     - 39.8
+     - 55.9
+     - 34 and 49, against the row's 60
 
-These currents come from an operating point of build/spice/ldo.spice as
-``make spice`` writes it at commit 8e5a6d7, run on 2026-12-25 in a scratch
-deck that is not in the repository. The same deck read 30.2 to 55.9 uA into
-VIN over the 21 corners and temperatures of the short form at VIN 2.7, 3.3
-and 3.6 V with no load, the most at ss_rbcs_cbcs, 125 C and 3.6 V.
+The PMOS source's current flows down through the two cascodes into Q, where
+the sink xsink takes it together with the control device's current. The
+mirror's own current and the bias branches' NMOS diodes are fed from these
+PMOS branches and draw nothing more from VIN. The output stage carries about
+twice the plan's current so that the load step keeps its margin at ss and
+125 C, and the bias core and the first stage carry less than the plan
+allowed. The total at the worst corner lies 4.1 uA inside the row's 60 uA
+and 6.9 uA above the plan's 49 uA.
 
-The divider's 8 uA comes from the ladder testbench in doc/primitives.rst,
-and the start-up's 68 nA is the largest over the corners in the bias core's
+The divider's share is the pass device's current less the control
+device's and the clamp's. The start-up's pull-up inside the bias core draws
+68 nA or less, the largest over the corners in the bias core's
 characterisation decks of 2026-12-25, which are not in the repository.
 
 The four capacitor arrays are cases of the cap_cmim array primitive in
@@ -612,9 +639,9 @@ signoff/ldo.limits.toml and adds the following.
        binding row sense_open
    * - benches/dc.sp and benches/post/dc.py
      - a dc sweep of the load over 0, 10 uA, 1 mA and 10 mA at VIN 2.7, 3.3
-       and 3.6 V, and a dc sweep of VIN down from 2.7 V at 10 mA, in 50 mV
-       steps to 1.7 V and 5 mV steps to 1.25 V. The post script prints
-       load_reg, line_reg, dropout and iq and the stretch rows
+       and 3.6 V, and VIN stepped down from 2.7 V at 10 mA in a transient
+       run, in 50 mV steps to 1.7 V and 5 mV steps to 1.25 V. The post
+       script prints load_reg, line_reg, dropout and iq and the stretch rows
        load_reg_mv_per_a and load_reg_pct for every point, and names the
        worst point of each
    * - startup_peak
@@ -642,22 +669,30 @@ The load in the regulator testbenches is a current sink that turns into a
 resistor below 100 mV, so that an operating point search or a collapsing
 output cannot pull VOUT far below 0 V.
 
-The dc testbench solves each point to a relative tolerance of 1e-5 and lets
-it take 400 Newton iterations. With ngspice's default tolerance of 1e-3, one
-point of a load sweep at ff_rbcs_cbcs and 125 C read 25 uV low, which is
-5 % of what load_reg allows between 10 uA and 1 mA. With the default 50
-iterations, the VIN sweep stopped at tt and -40 C at VIN 1.275 V, where VOUT
-had already collapsed. The VIN sweep ends at 1.25 V, because below about
-1.2 V the bias core turns off at a fold that a dc sweep cannot follow. At
-ff_rwcs_cwcs and -40 C, neither 1000 iterations nor 200 gmin and source
-steps got the sweep past VIN 1.185 V in scratch runs. VOUT falls
-2 % at VIN 1.35 to 1.49 V over the short form, and a regulator that still
-holds VOUT at 1.25 V voids the run, so the row fails rather than passes.
-The regulation figures lie 100 to 10,000 times below their limits, which
+The dc testbench solves each point to a relative tolerance of 1e-6 and to
+10 nV. With ngspice's default tolerance of 1e-3, one point of a load sweep
+at ff_rbcs_cbcs and 125 C read 25 uV low, which is 5 % of what load_reg
+allows between 10 uA and 1 mA.
+
+The dropout run steps VIN down in a transient run instead of a dc sweep.
+Each step takes 1 us and VIN then holds for 8.5 us before the run reads
+VOUT, in 50 mV steps from 2.7 to 1.7 V and 5 mV steps to 1.25 V. A dc sweep
+of VIN stopped with a convergence failure below VIN 1.2 to 1.4 V, where the
+bias core turns off at a fold, at tt and -40 C and at ff_rwcs_cwcs and
+-40 C, and with XMN3_3 four times wider also at ss_rwcs_cwcs and -40 C. At
+ff_rwcs_cwcs and -40 C neither 1000 Newton iterations nor 200 gmin and
+source steps got it past VIN 1.185 V. The stepped run goes on through the
+turn-off, and where both ran it read the same dropout as a dc sweep to
+0.01 mV (ss_rwcs_cwcs and ff_rwcs_cwcs at -40 C, tt at 27 C and
+ss_rbcs_cbcs at 125 C, scratch runs of 2026-12-25). tests/test_dc_bench.py
+holds the two to 0.1 mV at tt and 27 C, and runs the testbench and its post
+script on a stand-in whose every figure is worked out by hand.
+
+VOUT falls 2 % at VIN 1.35 to 1.49 V over the short form. A regulator that
+still holds VOUT at 1.25 V voids the run, so the row then fails. The
+regulation figures lie 100 to 10,000 times below their limits, which
 signoff takes for a missing unit prefix, so the bench lists
-load_reg_mv_per_ma and line_reg_mv_per_v as printed. tests/test_dc_bench.py
-runs the testbench and its post script on a stand-in whose every figure is
-worked out by hand.
+load_reg_mv_per_ma and line_reg_mv_per_v as printed.
 
 benches/post/stb.py, benches/post/dc.py and benches/probes.py are the
 scripts that signoff runs.
@@ -710,9 +745,10 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` at commit
-686b42e on 2026-12-25, over the seven corners of the short form at -40, 27
+5be0407 on 2026-12-25, over the seven corners of the short form at -40, 27
 and 125 C, and 40 mismatch samples at tt and 27 C. The verdict was SIGNOFF
-OPEN, with every miss in signoff/pending.
+OPEN, with every miss in signoff/pending. The rows that the run at commit
+686b42e measured read the same there, since the netlist did not change.
 
 .. list-table::
    :header-rows: 1
@@ -727,9 +763,23 @@ OPEN, with every miss in signoff/pending.
    * - vout_mismatch
      - 1.176 to 1.224 V
      - 1.1933 to 1.2068 V
+   * - load_reg
+     - 0.5 mV/mA or less
+     - 0.0044 mV/mA at most, at ff_rbcs_cbcs and 125 C between 10 uA and
+       1 mA at VIN 3.6 V
+   * - line_reg
+     - 5 mV/V or less
+     - 0.034 mV/V at most, at ff_rwcs_cwcs and 125 C at 10 mA
    * - phase_margin
      - 45 deg or more
      - 53.0 deg at least, at ss_rbcs_cbcs and 125 C with no load at VIN 2.7 V
+   * - dropout
+     - 400 mV or less
+     - 180.6 to 324.2 mV, the most at ss_rbcs_cbcs and 125 C, where VOUT
+       first falls 2 % at VIN 1.490 V
+   * - iq
+     - 60 uA or less
+     - 30.2 to 55.9 uA, the most at ss_rbcs_cbcs and 125 C at VIN 3.6 V
    * - step_low
      - 1.08 V or more
      - 1.1172 V at least, at ss_rwcs_cwcs and 125 C at VIN 3.6 V
@@ -739,6 +789,12 @@ OPEN, with every miss in signoff/pending.
    * - sense_open
      - 1.32 V or less
      - 0.660 to 0.905 V, the highest at ss_rbcs_cbcs and -40 C
+   * - load_reg_mv_per_a (stretch)
+     - none
+     - 0.24 to 4.4 mV/A
+   * - load_reg_pct (stretch)
+     - none
+     - 0.00009 to 0.0007 %, positive at every point, so VOUT falls with load
    * - gain_margin (stretch)
      - 10 dB or more
      - not measured, because the phase stays above -180 deg up to 100 MHz
@@ -770,6 +826,12 @@ OPEN, with every miss in signoff/pending.
    * - fault divider_skew
      - vout must fail
      - caught
+   * - fault pass_quarter
+     - dropout must fail
+     - caught, 640 to 1198 mV at all 21 points
+   * - fault regulation_sign
+     - ``make test-dc`` must fail
+     - caught by tests/test_dc_bench.py
 
 The phase margin at 1 mA is 56.2 deg or more and at 10 mA 82.6 deg or more
 over the short form, both least at ss_rbcs_cbcs and 125 C. At tt, 27 C and
@@ -791,40 +853,103 @@ core's current fell by 6.8 % and step_high rose from 1.3007 to 1.3042 V,
 still within its row. No row bounds the core's current from below. Both
 runs were made on 2026-12-25 on the schematic of commit 343c7ef.
 
-The whole run took 192 s of wall time with ``-j 5`` on 2026-12-25, 128 s
-for the rows and 63 s for the two faults, on a machine whose other cores
-were busy. One run of the tran testbench, both VIN points at one corner and
-temperature, took 26 to 29 s on one core in the scratch runs of the 21
-points above, four at a time.
+Run times
+~~~~~~~~~
 
-Checks outside the testbenches
-------------------------------
+Each testbench was timed on 2026-12-25 with ``signoff sim signoff/ldo.toml
+BENCH --schematic --corner tt_rtyp_ctyp --at temp=27 -j 1`` pinned to one
+core, while a signoff run held six of the machine's other cores. The times
+include signoff's own work for the run.
 
-The rows load_reg, line_reg, dropout and iq have no testbench yet. These
-figures come from scratch ngspice decks on build/spice/ldo.spice at commit
-8e5a6d7 that are not in the repository, run on 2026-12-25. They are design
-checks, not sign-off figures.
+.. list-table:: One run on one core, and the runs in CI
+   :header-rows: 1
+   :widths: 20 20 20 40
 
-- The current into VIN with no load was 30.2 to 55.9 uA over the 21 corners
-  and temperatures at VIN 2.7, 3.3 and 3.6 V, the most at ss_rbcs_cbcs,
-  125 C and 3.6 V, against the row's 60 uA.
-- At 10 mA, with VIN swept down from 2.7 V in 5 mV steps, VOUT first fell
-  2 % below its value at 2.7 V at a dropout of 181 to 324 mV over the 21
-  corners and temperatures, the most at ss_rbcs_cbcs and 125 C. The pass
-  gate was then at 0.079 to 0.149 V.
-- From the vout testbench's figures of the signoff run at commit 686b42e,
-  load regulation was 0.01 mV/mA or less and line regulation 0.03 mV/V or
-  less over the 21 corners and temperatures and the 40 samples. Those
-  figures are printed to 6 digits, so they resolve 10 uV.
+   * - Testbench
+     - One run
+     - Runs in CI
+     - Core time in CI
+   * - vout
+     - 4.3 s
+     - 21, and 40 mismatch samples
+     - 262 s
+   * - stb
+     - 9.3 s
+     - 21
+     - 195 s
+   * - probes
+     - 4.3 s
+     - 1
+     - 4 s
+   * - tran
+     - 31.9 s
+     - 9
+     - 287 s
+   * - sense
+     - 1.0 s
+     - 21
+     - 21 s
+   * - dc
+     - 7.6 to 10.0 s
+     - 21
+     - 189 s
+   * - faults cm_deleted, divider_skew, pass_quarter
+     - as their rows
+     - 21 each
+     - 474 s, and a ``make spice`` in each copy
+   * - fault regulation_sign
+     - about 10 s
+     - 1
+     - 10 s
+
+The rows come to about 960 s of core time, or 8 minutes on the 2 cores of
+CI, and the faults to about 4.5 minutes. The last CI run on a clean clone,
+before the dc testbench, took 1103 s, of which 392 s were the regulator's
+rows and 153 s its two faults, so the rest (build, unit tests and the
+primitives' signoff) took about 9.3 minutes. With the dc testbench, its
+test on the schematic and the two new faults, CI comes to about 22
+minutes. The plan's parts still to come add about 18 minutes: the start-up
+and supply-gain testbenches (3 minutes, the plan's estimate), five
+extractions (8 minutes, the plan's guess), and the rows and faults run on
+the extracted netlist at 1.5 times the schematic's time (about 7 minutes
+more). The projection is about 40 minutes on 2 cores, inside the 50
+minutes at which the plan is reviewed again. The extracted runs are timed
+again once the layout exists.
+
+The full ``signoff run signoff/ldo.toml -j 6`` at commit 5be0407 took
+436 s of wall time on six cores, 178 s for the rows and 257 s for the four
+faults.
+
+Low supply
+----------
+
+The dropout row reads the whole regulator, not the pass device alone, so
+the bias core, the first stage and the output stage must work down to the
+VIN where VOUT falls. Over the short form VOUT first falls 2 % at VIN 1.35
+to 1.49 V, and at the two ss corners at 1.435 to 1.490 V. In scratch dc
+sweeps of VIN in the dc testbench's steps at 10 mA at ss_rbcs_cbcs and
+ss_rwcs_cwcs, at -40 and 125 C, the bias core's unit current (XMP1) at VIN
+1.5 V equalled its value at VIN 2.7 V to four digits, and VOUT at 1.5 V lay
+within 1.0 mV of its value at 2.7 V except at ss_rbcs_cbcs and 125 C, where
+it had fallen 12.4 mV. At the dropout point the pass gate was at 0.079 to
+0.149 V over the 21 points in scratch decks on the netlist of commit
+8e5a6d7. None of these decks is in the repository.
+
+These sweeps come down from 2.7 V. An operating point solved cold at VIN
+1.5 V and 10 mA at ss_rwcs_cwcs and -40 C found no working state: every
+ngspice homotopy failed, and its transient operating point left VOUT at
+0 V. Whether the regulator starts at VIN 1.5 V under load is a start-up
+question that the start-up testbench has to answer.
 
 Known limits
 ------------
 
 - The current into VIN is budgeted at 49 uA at the worst corner in the plan.
-  The output stage carries 18.4 and 4.9 uA instead of the budget's 10 and
-  4 uA, so that the load step keeps its margin at ss and 125 C, and its two
-  added biases take 2 uA more. The worst corner reads 55.9 uA in the
-  scratch check above, against the row's 60 uA. A variant with 90 fingers
+  The output stage's PMOS source carries 27.7 uA there instead of the
+  budget's 15 uA, so that the load step keeps its margin at ss and 125 C,
+  and its added biases take 4.5 uA more (Current budget above). Row iq
+  reads 55.9 uA at ss_rbcs_cbcs, 125 C and VIN 3.6 V, 4.1 uA inside the
+  row's 60 uA, and the layout must not add to it. A variant with 90 fingers
   in xsrc and 21 units in xsink read 51.5 uA there, but its signoff run on
   2026-12-25 lowered the no-load phase margin to 49.8 deg at ff_rbcs_cbcs
   and -40 C, and the design keeps the margin for the layout's parasitics.
