@@ -132,7 +132,7 @@ them.
        absolute window on its core current.
      - Row iq/schematic, from the dc testbench at every point of the short
        form. The most is 55.9 uA at ss_rbcs_cbcs, 125 C and VIN 3.6 V
-       (``signoff run signoff/ldo.toml`` at commit 5be0407, 2026-12-25),
+       (``signoff run signoff/ldo.toml`` at commit 05314e3, 2026-12-25),
        and doc/ldo.rst gives the branches there from giesta.study.budget.
        The extracted regulator stands under ldo:\*.
    * - R8. The dropout sizing has no margin
@@ -145,7 +145,7 @@ them.
        work from VIN 1.5 V at every corner.
      - Row dropout/schematic at every point of the short form: 324.2 mV at
        most, at ss_rbcs_cbcs and 125 C, and 267.3 and 268.5 mV at the two ss
-       corners at -40 C (``signoff run signoff/ldo.toml`` at commit 5be0407,
+       corners at -40 C (``signoff run signoff/ldo.toml`` at commit 05314e3,
        2026-12-25). In scratch dc sweeps of VIN in the same steps, the bias
        core's unit current at VIN 1.5 V equalled its value at 2.7 V at both
        ss corners at -40 and 125 C. The extracted regulator stands under
@@ -260,14 +260,14 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
        follower, a current source whose current is not a copy of the pass
        device's. The row vout/schematic holds VOUT at no load at every
        corner. Row iq/schematic reads 55.9 uA at most (``signoff run
-       signoff/ldo.toml`` at commit 5be0407, 2026-12-25).
+       signoff/ldo.toml`` at commit 05314e3, 2026-12-25).
    * - R17. 50 dB from VSENSE to the gate is too little for load regulation
      - serious
      - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
        125 C, so 50 dB gives 0.58 to 0.96 mV/mA against 0.5 mV/mA.
      - At least 60 dB, checked with an operating-point sweep over corners.
      - Row load_reg/schematic reads 0.0044 mV/mA at most over the short
-       form (``signoff run signoff/ldo.toml`` at commit 5be0407,
+       form (``signoff run signoff/ldo.toml`` at commit 05314e3,
        2026-12-25). The stretch row loop_gain_dc/schematic prints the loop
        gain at 10 Hz, 60.3 dB or more at every load and point of the short
        form, the least with no load at ff_rbcs_cbcs and 125 C, and 97.1 dB

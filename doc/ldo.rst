@@ -745,10 +745,12 @@ Results on the schematic
 ------------------------
 
 The figures below come from ``signoff run signoff/ldo.toml`` at commit
-5be0407 on 2026-12-25, over the seven corners of the short form at -40, 27
+05314e3 on 2026-12-25, over the seven corners of the short form at -40, 27
 and 125 C, and 40 mismatch samples at tt and 27 C. The verdict was SIGNOFF
 OPEN, with every miss in signoff/pending. The rows that the run at commit
 686b42e measured read the same there, since the netlist did not change.
+The run at commit 5be0407, whose dropout run took steps of 100 ns, read
+the same figures to the digits given here.
 
 .. list-table::
    :header-rows: 1
@@ -916,8 +918,8 @@ more). The projection is about 40 minutes on 2 cores, inside the 50
 minutes at which the plan is reviewed again. The extracted runs are timed
 again once the layout exists.
 
-The full ``signoff run signoff/ldo.toml -j 6`` at commit 5be0407 took
-436 s of wall time on six cores, 178 s for the rows and 257 s for the four
+The full ``signoff run signoff/ldo.toml -j 6`` at commit 05314e3 took
+374 s of wall time on six cores, 169 s for the rows and 205 s for the four
 faults.
 
 Low supply

@@ -12,8 +12,9 @@ segmented pass array, the divider ladder and the cap_cmim array. Each cell
 has a layout, a netlist, a LEF abstract and an xschem symbol. It also holds
 the capless regulator's schematic, blocks/ldo.sch, with the constant-gm bias
 core, blocks/bias_core.sch, and the regulator's output voltage, loop gain,
-load step and open sense pin testbenches, which signoff runs on the
-schematic at the corners of the short form. The regulator has no layout yet.
+load step, open sense pin and dc (regulation, dropout and current)
+testbenches, which signoff runs on the schematic at the corners of the
+short form. The regulator has no layout yet.
 Everything else that is planned, and every figure that is not met yet, is
 listed in signoff/pending.
 
