@@ -124,7 +124,7 @@ def test_post_script_refuses_a_regulator_that_never_drops_out(tmp_path):
     assert "dropout_mv" not in figures
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "other load", "short sweep"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other load", "short sweep", "a point lost"])
 def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, damage):
     # Copy a good run's data, then damage one file
     for data in stand_in_folder.glob("dc_*.data"):
@@ -138,9 +138,13 @@ def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, 
     elif damage == "other load":
         vin_sweep.write_text("\n".join([*lines[:3], lines[3].replace("1.000000000000000e-03", "2.000000000000000e-03"),
                                         *lines[4:]]))
-    else:
+    elif damage == "short sweep":
         dropout = tmp_path / "dc_dropout.data"
         dropout.write_text("\n".join(dropout.read_text().split("\n")[:60]))
+    else:
+        dropout = tmp_path / "dc_dropout.data"
+        rows = dropout.read_text().split("\n")
+        dropout.write_text("\n".join([*rows[:50], *rows[51:]]))
 
     status, output, figures = run_post_script(ROOT, SCRIPT, tmp_path)
     assert status != 0

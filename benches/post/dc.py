@@ -19,10 +19,12 @@ LIGHT = "10u"
 REGULATED = ("1m", "10m")
 LINE_LOADS = ("0", "1m", "10m")
 
-# Dropout sweep: load, and VIN at its first and last point
+# Dropout sweep: load, VIN at its first and last point, and its points:
+# 2.7 V, 20 steps of 50 mV and 90 steps of 5 mV
 DROPOUT_LOAD = "10m"
 DROPOUT_FIRST_V = 2.7
 DROPOUT_LAST_V = 1.25
+DROPOUT_POINTS = 111
 
 
 def same(value, wanted):
@@ -45,6 +47,8 @@ def read_load_sweep(folder, vin):
 def read_dropout_sweep(folder):
     """Return the dropout sweep's points, refusing one that starts or ends elsewhere."""
     points = regulation.read_sweep(folder / "dc_dropout.data")
+    if len(points) != DROPOUT_POINTS:
+        raise SweepError(f"dc_dropout.data holds {len(points)} points, not {DROPOUT_POINTS}")
     if not same(points[0].vin_v, DROPOUT_FIRST_V) or not same(points[-1].vin_v, DROPOUT_LAST_V):
         raise SweepError(f"dc_dropout.data runs from VIN {points[0].vin_v:g} to {points[-1].vin_v:g} V, "
                          f"not from {DROPOUT_FIRST_V:g} to {DROPOUT_LAST_V:g} V")
