@@ -2,6 +2,7 @@
 
 import pytest
 
+from giesta.sim import ngspice
 from giesta.study import budget
 from giesta.study.budget import BudgetError
 
@@ -66,3 +67,18 @@ def test_regulator_at_tt_adds_up(tmp_path):
     print({branch: round(value * 1e6, 2) for branch, value in currents.items()}, supply)
     assert 20e-6 < supply < 60e-6
     assert currents["clamp"] < 0.01 * currents["control device"]
+
+
+@pytest.mark.parametrize("line, wanted", [
+    ("supply_a = 3.9e-05", ("supply_a", 3.9e-05)),
+    ("@n.xldo.xmc.nsg13_hv_pmos[ids] = 4.6e-06", ("@n.xldo.xmc.nsg13_hv_pmos[ids]", 4.6e-06)),
+    ("No. of Data Rows : 1", None),
+])
+def test_printed_figure(line, wanted):
+    assert ngspice.printed_figure(line) == wanted
+
+
+@pytest.mark.parametrize("line", ["supply_a = oops", "supply_a = nan", "supply_a = inf"])
+def test_printed_figure_refuses_a_value_that_is_not_a_finite_number(line):
+    with pytest.raises(ngspice.RunError):
+        ngspice.printed_figure(line)

@@ -1,5 +1,6 @@
 """Batch runs of ngspice"""
 
+import math
 import os
 import re
 import shutil
@@ -39,3 +40,22 @@ def run_deck(folder, name, text):
         tail = "\n".join(output.strip().split("\n")[-5:])
         raise RunError(f"{name} failed (exit {result.returncode}):\n{tail}")
     return output
+
+
+def printed_figure(line):
+    """Return (name, value) of a line 'name = number' that ngspice printed, with the name in lower case.
+
+    Return None for a line of another form, and fail on a value that is not a
+    finite number.
+    """
+    figure = re.match(r"^(\S+) = (\S+)\s*$", line)
+    if not figure:
+        return None
+    name, word = figure.group(1).lower(), figure.group(2)
+    try:
+        value = float(word)
+    except ValueError:
+        raise RunError(f"{name} is {word!r}, not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"{name} is {word}")
+    return name, value

@@ -78,16 +78,13 @@ def parse(output):
     """Return every printed figure by name, failing on a missing, repeated or garbled one."""
     found = {}
     for line in output.split("\n"):
-        figure = re.match(r"^(\S+) = (\S+)\s*$", line)
-        if not figure:
-            continue
-        name, word = figure.group(1).lower(), figure.group(2)
         try:
-            value = float(word)
-        except ValueError:
-            raise BudgetError(f"{name} is {word!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BudgetError(f"{name} is {word}")
+            figure = ngspice.printed_figure(line)
+        except ngspice.RunError as error:
+            raise BudgetError(str(error)) from None
+        if figure is None:
+            continue
+        name, value = figure
         if name in found:
             raise BudgetError(f"{name} is printed twice")
         found[name] = value

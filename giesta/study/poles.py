@@ -287,16 +287,15 @@ def parse_output(output, sections):
                 raise StudyError(f"the output holds the section {current} twice")
             found[current] = {}
             continue
-        figure = re.match(r"^(\S+) = (\S+)\s*$", line)
-        if current is None or not figure:
+        if current is None:
             continue
-        name, word = figure.group(1).lower(), figure.group(2)
         try:
-            value = float(word)
-        except ValueError:
-            raise StudyError(f"{current}: {name} is {word!r}, not a number") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{current}: {name} is {word}")
+            figure = ngspice.printed_figure(line)
+        except ngspice.RunError as error:
+            raise StudyError(f"{current}: {error}") from None
+        if figure is None:
+            continue
+        name, value = figure
         if name in found[current]:
             raise StudyError(f"{current}: {name} is printed twice")
         found[current][name] = value
