@@ -125,8 +125,11 @@ def test_post_script_refuses_a_regulator_that_never_drops_out(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "other load", "short sweep", "a point lost"])
-def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, damage):
+def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, stand_in_run, damage):
     # Copy a good run's data, then damage one file
+    assert stand_in_run[1] == 0, stand_in_run[2]
+    copied = sorted(data.name for data in stand_in_folder.glob("dc_*.data"))
+    assert copied == ["dc_dropout.data", "dc_vin2.7.data", "dc_vin3.3.data", "dc_vin3.6.data"]
     for data in stand_in_folder.glob("dc_*.data"):
         shutil.copy(data, tmp_path / data.name)
     vin_sweep = tmp_path / "dc_vin3.3.data"
