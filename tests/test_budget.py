@@ -55,9 +55,9 @@ def test_missing_or_garbled_output_fails(output):
 
 
 def test_corner_name_must_be_of_the_short_form():
-    with pytest.raises(BudgetError):
-        budget.corner_lines("nokit_rtyp_ctyp", 27, "/models")
-    assert budget.corner_lines("ss_rbcs_cbcs", 125, "/models")[:3] == [
+    with pytest.raises(ngspice.RunError):
+        ngspice.corner_lines("nokit_rtyp_ctyp", 27, "/models")
+    assert ngspice.corner_lines("ss_rbcs_cbcs", 125, "/models")[:3] == [
         ".lib /models/cornerMOShv.lib mos_ss", ".lib /models/cornerRES.lib res_bcs", ".lib /models/cornerCAP.lib cap_bcs"]
 
 

@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from bench_runner import bench_body, run_post_script, simulate
-from giesta.study import budget, regulation
+from giesta.sim import ngspice
+from giesta.study import regulation
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "dc.sp"
@@ -124,7 +125,8 @@ def test_post_script_refuses_a_regulator_that_never_drops_out(tmp_path):
     assert "dropout_mv" not in figures
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "other load", "short sweep", "a point lost"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other load", "short sweep", "a point lost",
+                                    "another step"])
 def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, stand_in_run, damage):
     # Copy a good run's data, then damage one file
     assert stand_in_run[1] == 0, stand_in_run[2]
@@ -144,10 +146,17 @@ def test_post_script_refuses_missing_or_garbled_data(tmp_path, stand_in_folder, 
     elif damage == "short sweep":
         dropout = tmp_path / "dc_dropout.data"
         dropout.write_text("\n".join(dropout.read_text().split("\n")[:60]))
-    else:
+    elif damage == "a point lost":
         dropout = tmp_path / "dc_dropout.data"
         rows = dropout.read_text().split("\n")
         dropout.write_text("\n".join([*rows[:50], *rows[51:]]))
+    else:
+        # Move one VIN step by 1 mV
+        dropout = tmp_path / "dc_dropout.data"
+        rows = dropout.read_text().split("\n")
+        words = rows[50].split()
+        words[1] = f"{float(words[1]) + 1e-3:.15e}"
+        dropout.write_text("\n".join([*rows[:50], " ".join(words), *rows[51:]]))
 
     status, output, figures = run_post_script(ROOT, SCRIPT, tmp_path)
     assert status != 0
@@ -159,7 +168,7 @@ def test_stepped_dropout_equals_a_dc_sweep_on_the_schematic(tmp_path):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     netlist = ROOT / "build" / "spice" / "ldo.spice"
     assert netlist.is_file(), "make spice writes the regulator's netlist"
-    header = [".param vdd = 3.3", *budget.corner_lines("tt_rtyp_ctyp", 27, kit), f".include {netlist}"]
+    header = [".param vdd = 3.3", *ngspice.corner_lines("tt_rtyp_ctyp", 27, kit), f".include {netlist}"]
 
     # Run the testbench and its post script
     bench = tmp_path / "bench"

@@ -19,12 +19,10 @@ LIGHT = "10u"
 REGULATED = ("1m", "10m")
 LINE_LOADS = ("0", "1m", "10m")
 
-# Dropout sweep: load, VIN at its first and last point, and its points:
-# 2.7 V, 20 steps of 50 mV and 90 steps of 5 mV
+# Dropout sweep: load, and VIN at each point, 2.7 V, then 20 steps of 50 mV
+# and 90 steps of 5 mV
 DROPOUT_LOAD = "10m"
-DROPOUT_FIRST_V = 2.7
-DROPOUT_LAST_V = 1.25
-DROPOUT_POINTS = 111
+DROPOUT_VINS = [2.7 - 0.05 * step for step in range(21)] + [1.7 - 0.005 * step for step in range(1, 91)]
 
 
 def same(value, wanted):
@@ -45,20 +43,19 @@ def read_load_sweep(folder, vin):
 
 
 def read_dropout_sweep(folder):
-    """Return the dropout sweep's points, refusing one that starts or ends elsewhere."""
+    """Return the dropout sweep's points, refusing one at other VIN steps or another load."""
     points = regulation.read_sweep(folder / "dc_dropout.data")
-    if len(points) != DROPOUT_POINTS:
-        raise SweepError(f"dc_dropout.data holds {len(points)} points, not {DROPOUT_POINTS}")
-    if not same(points[0].vin_v, DROPOUT_FIRST_V) or not same(points[-1].vin_v, DROPOUT_LAST_V):
-        raise SweepError(f"dc_dropout.data runs from VIN {points[0].vin_v:g} to {points[-1].vin_v:g} V, "
-                         f"not from {DROPOUT_FIRST_V:g} to {DROPOUT_LAST_V:g} V")
-    if not same(points[0].load_a, LOADS[DROPOUT_LOAD]):
-        raise SweepError(f"dc_dropout.data has the load {points[0].load_a:g} A, not {DROPOUT_LOAD}")
+    if len(points) != len(DROPOUT_VINS):
+        raise SweepError(f"dc_dropout.data holds {len(points)} points, not {len(DROPOUT_VINS)}")
+    for number, (point, vin) in enumerate(zip(points, DROPOUT_VINS), 1):
+        if not same(point.vin_v, vin) or not same(point.load_a, LOADS[DROPOUT_LOAD]):
+            raise SweepError(f"dc_dropout.data has VIN {point.vin_v:g} V and load {point.load_a:g} A at its "
+                             f"point {number}, where the deck sets {vin:g} V and {DROPOUT_LOAD}")
     return points
 
 
 def report(folder):
-    """Print every point's figures and the worst of each, and return them by figure and point."""
+    """Print every point's figures and the worst of each."""
     sweeps = {vin: read_load_sweep(folder, vin) for vin in VINS}
     figures = {name: {} for name in ("iq_ua", "load_reg_mv_per_ma", "line_reg_mv_per_v", "dropout_mv")}
 
@@ -94,7 +91,7 @@ def report(folder):
     # Dropout at the heavy load
     found = regulation.dropout(read_dropout_sweep(folder))
     figures["dropout_mv"][f"load {DROPOUT_LOAD}"] = found.dropout_mv
-    print(f"point load {DROPOUT_LOAD} vin down from {DROPOUT_FIRST_V:g}")
+    print(f"point load {DROPOUT_LOAD} vin down from {DROPOUT_VINS[0]:g}")
     print(f"dropout_mv = {found.dropout_mv:.6g}")
     print(f"  VOUT {found.point.vout_v:.6g} V at VIN {found.point.vin_v:.6g} V, first below "
           f"{1 - regulation.DROPOUT_FALL:g} x {found.reference_v:.6g} V")
@@ -103,7 +100,6 @@ def report(folder):
     for name, values in figures.items():
         key, value = regulation.worst(values)
         print(f"  worst {name} {value:.6g} at {key}")
-    return figures
 
 
 def main():

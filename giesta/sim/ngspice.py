@@ -22,6 +22,20 @@ def copy_spiceinit(folder):
     shutil.copy(kit, folder / ".spiceinit")
 
 
+def corner_lines(corner, temperature, kit_models):
+    """Return the model and option lines of a corner named as in the short form, such as ss_rbcs_cbcs.
+
+    The options are signoff/ldo.toml's: 10 Tohm from every node to ground
+    and gmin stepping from the start of every operating point.
+    """
+    match = re.fullmatch(r"(tt|ss|ff|sf|fs)_r(typ|wcs|bcs)_c(typ|wcs|bcs)", corner)
+    if not match:
+        raise RunError(f"{corner!r} is not a corner of the form tt_rtyp_ctyp")
+    mos, res, cap = match.groups()
+    return [f".lib {kit_models}/cornerMOShv.lib mos_{mos}", f".lib {kit_models}/cornerRES.lib res_{res}",
+            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}", ".option rshunt=1e13 noopiter"]
+
+
 def run_deck(folder, name, text):
     """Run one deck in ngspice in batch mode and return its output. Fail on a non-zero exit or an error line."""
     (folder / name).write_text(text)

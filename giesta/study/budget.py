@@ -3,7 +3,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -53,20 +52,10 @@ def names():
     return ["supply_a", "vout_v", *(model(path) for path in paths)]
 
 
-def corner_lines(corner, temperature, kit_models):
-    """Return the model and option lines of a corner named as in the short form, such as ss_rbcs_cbcs."""
-    match = re.fullmatch(r"(tt|ss|ff|sf|fs)_r(typ|wcs|bcs)_c(typ|wcs|bcs)", corner)
-    if not match:
-        raise BudgetError(f"{corner!r} is not a corner of the form tt_rtyp_ctyp")
-    mos, res, cap = match.groups()
-    return [f".lib {kit_models}/cornerMOShv.lib mos_{mos}", f".lib {kit_models}/cornerRES.lib res_{res}",
-            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}", ".option rshunt=1e13 noopiter"]
-
-
 def deck(corner, temperature, netlist, kit_models, vin=VIN, load=0.0):
     """Return the deck that prints each branch's current at one load, from an operating point found cold."""
     lines = [f"* Current into VIN by branch at {corner}, {temperature:g} C, VIN {vin:g} V, load {load:g} A",
-             *corner_lines(corner, temperature, kit_models), f".include {netlist}",
+             *ngspice.corner_lines(corner, temperature, kit_models), f".include {netlist}",
              f"vsupply vin 0 {vin:g}", "vref vref 0 0.6", "xldo vin 0 vref vout vout ldo", *probes.LOAD_LINES,
              ".control", "set num_threads = 1", "set numdgt = 12", f"alter iload dc = {load:g}", "op",
              "let supply_a = -i(vsupply)", "let vout_v = v(vout)"]
@@ -127,8 +116,8 @@ def run(folder, corner, temperature, netlist=NETLIST, vin=VIN, load=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     try:
         ngspice.copy_spiceinit(folder)
-        output = ngspice.run_deck(folder, f"budget_{corner}_{temperature:g}_{vin:g}_{load:g}.sp",
-                                  deck(corner, temperature, Path(netlist).resolve(), kit_models, vin, load))
+        text = deck(corner, temperature, Path(netlist).resolve(), kit_models, vin, load)
+        output = ngspice.run_deck(folder, f"budget_{corner}_{temperature:g}_{vin:g}_{load:g}.sp", text)
     except ngspice.RunError as error:
         raise BudgetError(str(error)) from None
     figures = parse(output)

@@ -219,11 +219,6 @@ def reading_plan(text):
 
 # Run the operating point
 
-def corner_lines(kit_models):
-    return [f".lib {kit_models}/cornerMOShv.lib mos_tt", f".lib {kit_models}/cornerRES.lib res_typ",
-            f".lib {kit_models}/cornerCAP.lib cap_typ", ".temp 27", ".option rshunt=1e13 noopiter"]
-
-
 def kit_folder():
     folder = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     if not os.environ.get("PDK_ROOT") or not (folder / ".spiceinit").is_file():
@@ -937,7 +932,7 @@ def study(folder, netlist=NETLIST):
         raise StudyError(f"{netlist} is missing: run make spice first")
     plan = reading_plan(netlist.read_text())
     header = folder / "header.spice"
-    header.write_text("\n".join(corner_lines(kit_folder() / "models")) + "\n")
+    header.write_text("\n".join(ngspice.corner_lines("tt_rtyp_ctyp", 27, kit_folder() / "models")) + "\n")
 
     # Factor the loop at each load's operating point
     print(f"poles: operating point of {netlist} at VIN {VIN} V, loads {', '.join(LOADS)}", flush=True)
