@@ -671,8 +671,9 @@ output cannot pull VOUT far below 0 V.
 
 The dc testbench solves each point to a relative tolerance of 1e-6 and to
 10 nV. With ngspice's default tolerance of 1e-3, one point of a load sweep
-at ff_rbcs_cbcs and 125 C read 25 uV low, which is 5 % of what load_reg
-allows between 10 uA and 1 mA.
+at ff_rbcs_cbcs and 125 C read 25 uV low in a scratch run of the
+testbench on 2026-12-25, which is 5 % of what load_reg allows between
+10 uA and 1 mA.
 
 The dropout run steps VIN down in a transient run instead of a dc sweep.
 Each step takes 1 us and VIN then holds for 8.5 us before the run reads
@@ -928,19 +929,20 @@ Low supply
 The dropout row reads the whole regulator, not the pass device alone, so
 the bias core, the first stage and the output stage must work down to the
 VIN where VOUT falls. Over the short form VOUT first falls 2 % at VIN 1.35
-to 1.49 V, and at the two ss corners at 1.435 to 1.490 V. In scratch dc
-sweeps of VIN in the dc testbench's steps at 10 mA at ss_rbcs_cbcs and
-ss_rwcs_cwcs, at -40 and 125 C, the bias core's unit current (XMP1) at VIN
-1.5 V equalled its value at VIN 2.7 V to four digits, and VOUT at 1.5 V lay
+to 1.49 V, and at the two ss corners at 1.435 to 1.490 V (signoff run at
+commit 05314e3). In scratch dc sweeps of VIN on 2026-12-25, in the dc
+testbench's steps at 10 mA at ss_rbcs_cbcs and ss_rwcs_cwcs, at -40 and
+125 C, the bias core's unit current (XMP1) at VIN 1.5 V equalled its value
+at VIN 2.7 V to four digits, and VOUT at 1.5 V lay
 within 1.0 mV of its value at 2.7 V except at ss_rbcs_cbcs and 125 C, where
 it had fallen 12.4 mV. At the dropout point the pass gate was at 0.079 to
 0.149 V over the 21 points in scratch decks on the netlist of commit
 8e5a6d7. None of these decks is in the repository.
 
 These sweeps come down from 2.7 V. An operating point solved cold at VIN
-1.5 V and 10 mA at ss_rwcs_cwcs and -40 C found no working state: every
-ngspice homotopy failed, and its transient operating point left VOUT at
-0 V. Whether the regulator starts at VIN 1.5 V under load is a start-up
+1.5 V and 10 mA at ss_rwcs_cwcs and -40 C, in a run of giesta.study.budget
+on 2026-12-25, found no working state: every ngspice homotopy failed, and
+its transient operating point left VOUT at 0 V. Whether the regulator starts at VIN 1.5 V under load is a start-up
 question that the start-up testbench has to answer.
 
 Known limits
