@@ -61,6 +61,24 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1850 250 0 0 {name=xclamp w=10u l=1u ng=1 model=s
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
 C {cap_ldo_cm.sym} 4550 0 0 0 {name=xcm}
 C {cap_ldo_cs.sym} 4250 0 0 0 {name=xcs}
+T {Power-up hold} 5300 -700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -550 0 0 {name=xhold w=2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5750 -550 0 0 {name=xhu w=96u l=8u ng=12 model=sg13_hv_pmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5750 -250 0 0 {name=xhd1 w=0.3u l=200u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5750 250 0 0 {name=xhd2 w=0.3u l=200u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -550 0 0 {name=xinvp w=2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 -250 0 0 {name=xinvn w=0.3u l=50u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6100 250 0 0 {name=xcb w=10u l=10u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6450 -250 0 0 {name=xv1 w=1u l=1u ng=1 model=sg13_hv_nmos spiceprefix=X
+format="@name @pinlist @model w=@w l=@l ng=@ng"}
+C {cap_ldo_hold.sym} 6450 250 0 0 {name=xchold}
 N -550 -80 -550 -100 {}
 N -550 80 -550 100 {}
 N -450 -30 -430 -30 {}
@@ -327,3 +345,71 @@ C {lab_pin.sym} 2570 200 1 0 {name=l226 lab=VB2M}
 C {lab_pin.sym} 2510 250 0 0 {name=l227 lab=VB2M}
 C {lab_pin.sym} 2570 300 3 0 {name=l228 lab=GND}
 C {lab_pin.sym} 2650 250 0 1 {name=l229 lab=GND}
+N 5420 -580 5420 -600 {}
+N 5380 -550 5360 -550 {}
+N 5420 -520 5420 -500 {}
+N 5420 -550 5500 -550 {}
+N 5770 -580 5770 -600 {}
+N 5730 -550 5710 -550 {}
+N 5770 -520 5770 -500 {}
+N 5770 -550 5850 -550 {}
+N 5770 -280 5770 -300 {}
+N 5730 -250 5710 -250 {}
+N 5770 -220 5770 -200 {}
+N 5770 -250 5850 -250 {}
+N 5770 220 5770 200 {}
+N 5730 250 5710 250 {}
+N 5770 280 5770 300 {}
+N 5770 250 5850 250 {}
+N 6120 -580 6120 -600 {}
+N 6080 -550 6060 -550 {}
+N 6120 -520 6120 -500 {}
+N 6120 -550 6200 -550 {}
+N 6120 -280 6120 -300 {}
+N 6080 -250 6060 -250 {}
+N 6120 -220 6120 -200 {}
+N 6120 -250 6200 -250 {}
+N 6120 220 6120 200 {}
+N 6080 250 6060 250 {}
+N 6120 280 6120 300 {}
+N 6120 250 6200 250 {}
+N 6470 -280 6470 -300 {}
+N 6430 -250 6410 -250 {}
+N 6470 -220 6470 -200 {}
+N 6470 -250 6550 -250 {}
+N 6450 190 6450 170 {}
+N 6450 310 6450 330 {}
+C {lab_pin.sym} 5420 -600 1 0 {name=l230 lab=VIN}
+C {lab_pin.sym} 5360 -550 0 0 {name=l231 lab=HOLD}
+C {lab_pin.sym} 5420 -500 3 0 {name=l232 lab=G}
+C {lab_pin.sym} 5500 -550 0 1 {name=l233 lab=VIN}
+C {lab_pin.sym} 5770 -600 1 0 {name=l234 lab=VIN}
+C {lab_pin.sym} 5710 -550 0 0 {name=l235 lab=PBS}
+C {lab_pin.sym} 5770 -500 3 0 {name=l236 lab=HOLD}
+C {lab_pin.sym} 5850 -550 0 1 {name=l237 lab=VIN}
+C {lab_pin.sym} 5770 -300 1 0 {name=l238 lab=HOLD}
+C {lab_pin.sym} 5710 -250 0 0 {name=l239 lab=VIN}
+C {lab_pin.sym} 5770 -200 3 0 {name=l240 lab=HD}
+C {lab_pin.sym} 5850 -250 0 1 {name=l241 lab=GND}
+C {lab_pin.sym} 5770 200 1 0 {name=l242 lab=HD}
+C {lab_pin.sym} 5710 250 0 0 {name=l243 lab=VIN}
+C {lab_pin.sym} 5770 300 3 0 {name=l244 lab=GND}
+C {lab_pin.sym} 5850 250 0 1 {name=l245 lab=GND}
+C {lab_pin.sym} 6120 -600 1 0 {name=l246 lab=VIN}
+C {lab_pin.sym} 6060 -550 0 0 {name=l247 lab=HOLD}
+C {lab_pin.sym} 6120 -500 3 0 {name=l248 lab=HOLDB}
+C {lab_pin.sym} 6200 -550 0 1 {name=l249 lab=VIN}
+C {lab_pin.sym} 6120 -300 1 0 {name=l250 lab=HOLDB}
+C {lab_pin.sym} 6060 -250 0 0 {name=l251 lab=HOLD}
+C {lab_pin.sym} 6120 -200 3 0 {name=l252 lab=GND}
+C {lab_pin.sym} 6200 -250 0 1 {name=l253 lab=GND}
+C {lab_pin.sym} 6120 200 1 0 {name=l254 lab=GND}
+C {lab_pin.sym} 6060 250 0 0 {name=l255 lab=HOLDB}
+C {lab_pin.sym} 6120 300 3 0 {name=l256 lab=GND}
+C {lab_pin.sym} 6200 250 0 1 {name=l257 lab=GND}
+C {lab_pin.sym} 6470 -300 1 0 {name=l258 lab=V1}
+C {lab_pin.sym} 6410 -250 0 0 {name=l259 lab=HOLDB}
+C {lab_pin.sym} 6470 -200 3 0 {name=l260 lab=GND}
+C {lab_pin.sym} 6550 -250 0 1 {name=l261 lab=GND}
+C {lab_pin.sym} 6450 170 1 0 {name=l262 lab=HOLD}
+C {lab_pin.sym} 6450 330 3 0 {name=l263 lab=GND}

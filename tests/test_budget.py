@@ -17,12 +17,13 @@ def figures(scale=1.0, supply=None):
 
 
 def test_budget_by_hand():
-    # 4 + 2 + 1 + 1 + 2 + 8 devices of 1 uA each draw from VIN; the pass device feeds 1 + 1 uA
+    # 4 + 2 + 1 + 1 + 2 + 3 + 8 devices of 1 uA each draw from VIN; the pass device feeds 1 + 1 uA
     currents, supply = budget.budget(figures())
     assert currents["bias core"] == pytest.approx(4e-6)
+    assert currents["power-up hold"] == pytest.approx(3e-6)
     assert currents["pass device"] == pytest.approx(8e-6)
     assert currents["divider and other loads of VOUT"] == pytest.approx(6e-6)
-    assert supply == pytest.approx(18e-6)
+    assert supply == pytest.approx(21e-6)
 
 
 @pytest.mark.parametrize("scale, fails", [(1.0019, False), (1.0021, True), (0.9981, False), (0.9979, True)])

@@ -33,6 +33,7 @@ INSTANCES = {
     "xcm": ("cap_ldo_cm", ["G", "VSENSE"]),
     "xcs": ("cap_ldo_cs", ["Q", "VSENSE"]),
     "xco": ("cap_ldo_out", ["VOUT", "GND"]),
+    "xchold": ("cap_ldo_hold", ["HOLD", "GND"]),
 }
 
 # Instances that may reach VOUT and the pins, counted from 1, that may sit on
@@ -243,6 +244,8 @@ xlad {LADDER_NETS}
 xcm G VSENSE cap_ldo_cm
 xcs Q VSENSE cap_ldo_cs
 xco VOUT GND cap_ldo_out
+xhold G HOLD VIN VIN sg13_hv_pmos w=2u l=0.45u ng=1
+xchold HOLD GND cap_ldo_hold
 .ends
 .subckt bias_core VIN GND PB NB NC
 xpb PB PB VIN VIN sg13_hv_pmos w=2u l=4u ng=1
@@ -268,6 +271,9 @@ XC1 TOP BOT cap_cmim w=31.6u l=31.6u
 .subckt cap_ldo_out TOP BOT
 XC1 TOP BOT cap_cmim w=25.4u l=25.4u
 .ends cap_ldo_out
+.subckt cap_ldo_hold TOP BOT
+XC1 TOP BOT cap_cmim w=25.8u l=25.8u
+.ends cap_ldo_hold
 """
 
 

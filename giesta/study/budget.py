@@ -27,6 +27,7 @@ BRANCHES = {
     "output stage: PMOS source at G": ["xsrc"],
     "output stage: its bias diode": ["xpbs"],
     "output stage: cascode biases": ["xcbs", "xbs2"],
+    "power-up hold": ["xhold", "xhu", "xinvp"],
     "pass device": [f"xpass.xm{row}_{column}" for row in range(2) for column in range(4)],
 }
 

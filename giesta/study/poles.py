@@ -64,6 +64,15 @@ TOPOLOGY = {
     "xcm": (("G", "VSENSE"), "cap_ldo_cm"),
     "xcs": (("Q", "VSENSE"), "cap_ldo_cs"),
     "xco": (("VOUT", "GND"), "cap_ldo_out"),
+    "xhold": (("G", "HOLD", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xhu": (("HOLD", "PBS", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xhd1": (("HOLD", "VIN", "HD", "GND"), "sg13_hv_nmos"),
+    "xhd2": (("HD", "VIN", "GND", "GND"), "sg13_hv_nmos"),
+    "xinvp": (("HOLDB", "HOLD", "VIN", "VIN"), "sg13_hv_pmos"),
+    "xinvn": (("HOLDB", "HOLD", "GND", "GND"), "sg13_hv_nmos"),
+    "xcb": (("GND", "HOLDB", "GND", "GND"), "sg13_hv_nmos"),
+    "xv1": (("V1", "HOLDB", "GND", "GND"), "sg13_hv_nmos"),
+    "xchold": (("HOLD", "GND"), "cap_ldo_hold"),
 }
 
 # Kit devices of the ldo subcircuit whose figures the model reads
@@ -592,7 +601,9 @@ def polynomials(loop):
     follows Q through the cascode's Cgs, is solved together with Q. The
     bias nets PB and NB are quiet. The model leaves out the couplings
     through the cascode's drain, xmc's gate and the clamp xclamp, which is
-    off, each about 1 % of the capacitor beside it or less.
+    off, each about 1 % of the capacitor beside it or less, and the
+    power-up hold's switches xhold at G and xv1 at V1, which are off and
+    add a few fF.
     """
     def capacitor(capacitance):
         return [0, capacitance]

@@ -31,3 +31,11 @@ l = 31.6                       # um, length of one unit's MIM
 columns = 2                    # count, units in each row
 rows = 2                       # count, rows of units
 dummy_ring = false             # true for a ring of dummy units around the grid
+
+[[cap_array]]
+name = "cap_ldo_hold"          # cell name, holds the power-up hold's gate HOLD low while VIN ramps
+w = 25.8                       # um, width of one unit's MIM
+l = 25.8                       # um, length of one unit's MIM
+columns = 1                    # count, units in each row
+rows = 1                       # count, rows of units
+dummy_ring = false             # true for a ring of dummy units around the grid
