@@ -44,15 +44,31 @@ foreach ramp 1u 10u 100u 1m
   end
 end
 
-* Step VIN in 1 us from 1.1 V and from 1.5 V, after 70 us there. At
-* 1.1 V the bias core is off at most corners and the regulator in deep
-* dropout at the others, and at 1.5 V it is in shallow dropout.
-* Cap the time step at 20 ns, which reads the peak after the step within
-* 0.2 mV of a 2 ns cap.
-foreach vstart 1.1 1.5
+* Step VIN in 1 us in three ways, each to 2.7 and 3.6 V. The first two
+* reach 1.1 V and 1.5 V from 0 V in 10 us and hold them for 70 us, when the
+* bias core is still off at 1.1 V at most corners and the regulator is in
+* shallow dropout at 1.5 V. The third dips from 2.7 V to 1.1 V for 40 us,
+* which leaves the core running and the regulator in deep dropout. The core
+* also starts at 1.1 V by itself, given 70 to 300 us. Cap the time step at
+* 20 ns, which reads the peak after a step within 0.2 mV of a 2 ns cap.
+foreach case 1 2 3
   foreach vfinal 2.7 3.6
-    alter @vsupply[pwl] = [ 0 0 10u $vstart 80u $vstart 81u $vfinal ]
-    tran 1n 140u 0 20n
+    if $case = 1
+      alter @vsupply[pwl] = [ 0 0 10u 1.1 80u 1.1 81u $vfinal ]
+      let stop = 140u
+      set label = "step from 1.1"
+    end
+    if $case = 2
+      alter @vsupply[pwl] = [ 0 0 10u 1.5 80u 1.5 81u $vfinal ]
+      let stop = 140u
+      set label = "step from 1.5"
+    end
+    if $case = 3
+      alter @vsupply[pwl] = [ 0 0 10u 2.7 70u 2.7 71u 1.1 110u 1.1 111u $vfinal ]
+      let stop = 170u
+      set label = "dip to 1.1"
+    end
+    tran 1n $&stop 0 20n
 
     * Measure the peak over the whole run and the value at its last sample
     meas tran peak max v(vout)
@@ -61,12 +77,12 @@ foreach vstart 1.1 1.5
     * Void the run unless VOUT ends inside its window
     let inside = (final ge 1.176) * (final le 1.224)
     if $&inside = 0
-      echo "startup: VOUT ends at $&final V after the step from $vstart V, outside 1.176 to 1.224 V"
+      echo "startup: VOUT ends at $&final V after the $label, outside 1.176 to 1.224 V"
       let void = no_such_vector_so_the_run_is_void
     end
 
     * Print the point and its figures
-    echo "point step from $vstart vin $vfinal"
+    echo "point $label vin $vfinal"
     echo "peak_v = $&peak"
     echo "vout_end_v = $&final"
   end

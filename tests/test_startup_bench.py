@@ -17,10 +17,10 @@ RAMPS = (1e-6, 10e-6, 100e-6, 1e-3)
 FINALS = (2.7, 3.6)
 STARTS = (1.1, 1.5)
 LABELS = ([f"point ramp {label} vin {final}" for label in ("1u", "10u", "100u", "1m") for final in FINALS]
-          + [f"point step from {start} vin {final}" for start in STARTS for final in FINALS])
+          + [f"point step from {start} vin {final}" for start in STARTS for final in FINALS]
+          + [f"point dip to 1.1 vin {final}" for final in FINALS])
 
-# Steps of VIN: the level before the step is reached in 10 us, and the step
-# starts at 80 us and takes 1 us
+# Steps of VIN take 1 us
 STEP_EDGE = 1e-6
 
 # Stand-in regulator: min(VIN, 1.2 V) through an RC of 10 us, plus a bump
@@ -88,6 +88,21 @@ def step_peak(start, final):
     return TARGET - lag(slope, start, TARGET, STEP_EDGE) + BUMP * slope
 
 
+def dip_peak(final):
+    """Return the peak of the dip from 2.7 V to 1.1 V and the step back to final, by hand.
+
+    The first 10 us ramp to 2.7 V lifts VOUT by 0.1 V a V/us, 0.027 V, but
+    the RC has not caught up then, so that part stays below 1.2 V. The dip
+    holds 39 us, long enough for the filtered target to come down to 1.1 V
+    within 2 mV, so the step back peaks as a step from 1.1 V.
+    """
+    settled = 1.1 + (TARGET - 1.1) * math.exp(-39e-6 / TAU)
+    slope = (final - 1.1) / STEP_EDGE
+    climb = (TARGET - settled) / slope
+    lagging = slope * TAU * (1 - math.exp(-climb / TAU)) * math.exp(-(STEP_EDGE - climb) / TAU)
+    return max(TARGET - lagging + BUMP * slope, TARGET)
+
+
 def run(folder, stand_in=STAND_IN):
     """Run the start-up testbench on a stand-in and return its result."""
     start = time.monotonic()
@@ -112,7 +127,8 @@ def test_points_come_in_the_deck_order(clean):
 def test_peaks_agree_with_the_hand_calculation(clean):
     assert not clean.failed, clean.output[-2000:]
     expected = ([ramp_figures(ramp, final)[0] for ramp in RAMPS for final in FINALS]
-                + [step_peak(start, final) for start in STARTS for final in FINALS])
+                + [step_peak(start, final) for start in STARTS for final in FINALS]
+                + [dip_peak(final) for final in FINALS])
     for label, found, peak in zip(LABELS, clean.figures["peak_v"], expected):
         print(f"{label}: peak {found:.5f} V, by hand {peak:.5f} V")
     assert len(clean.figures["peak_v"]) == len(LABELS)
