@@ -66,9 +66,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 5400 -550 0 0 {name=xhold w=2u l=0.45u ng=1 model
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5750 -550 0 0 {name=xhu w=96u l=8u ng=12 model=sg13_hv_pmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5750 -250 0 0 {name=xhd1 w=0.3u l=200u ng=1 model=sg13_hv_nmos spiceprefix=X
-format="@name @pinlist @model w=@w l=@l ng=@ng"}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5750 250 0 0 {name=xhd2 w=0.3u l=200u ng=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 5750 -250 0 0 {name=xhd w=0.3u l=200u ng=1 model=sg13_hv_nmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6100 -550 0 0 {name=xinvp w=2u l=0.45u ng=1 model=sg13_hv_pmos spiceprefix=X
 format="@name @pinlist @model w=@w l=@l ng=@ng"}
@@ -357,10 +355,6 @@ N 5770 -280 5770 -300 {}
 N 5730 -250 5710 -250 {}
 N 5770 -220 5770 -200 {}
 N 5770 -250 5850 -250 {}
-N 5770 220 5770 200 {}
-N 5730 250 5710 250 {}
-N 5770 280 5770 300 {}
-N 5770 250 5850 250 {}
 N 6120 -580 6120 -600 {}
 N 6080 -550 6060 -550 {}
 N 6120 -520 6120 -500 {}
@@ -389,12 +383,8 @@ C {lab_pin.sym} 5770 -500 3 0 {name=l236 lab=HOLD}
 C {lab_pin.sym} 5850 -550 0 1 {name=l237 lab=VIN}
 C {lab_pin.sym} 5770 -300 1 0 {name=l238 lab=HOLD}
 C {lab_pin.sym} 5710 -250 0 0 {name=l239 lab=VIN}
-C {lab_pin.sym} 5770 -200 3 0 {name=l240 lab=HD}
+C {lab_pin.sym} 5770 -200 3 0 {name=l240 lab=GND}
 C {lab_pin.sym} 5850 -250 0 1 {name=l241 lab=GND}
-C {lab_pin.sym} 5770 200 1 0 {name=l242 lab=HD}
-C {lab_pin.sym} 5710 250 0 0 {name=l243 lab=VIN}
-C {lab_pin.sym} 5770 300 3 0 {name=l244 lab=GND}
-C {lab_pin.sym} 5850 250 0 1 {name=l245 lab=GND}
 C {lab_pin.sym} 6120 -600 1 0 {name=l246 lab=VIN}
 C {lab_pin.sym} 6060 -550 0 0 {name=l247 lab=HOLD}
 C {lab_pin.sym} 6120 -500 3 0 {name=l248 lab=HOLDB}
