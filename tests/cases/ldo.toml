@@ -13,7 +13,7 @@ name = "cap_ldo_pole"          # cell name, C1 from the first stage's output V1 
 w = 31.6                       # um, width of one unit's MIM
 l = 31.6                       # um, length of one unit's MIM
 columns = 3                    # count, units in each row
-rows = 2                       # count, rows of units
+rows = 3                       # count, rows of units
 dummy_ring = false             # true for a ring of dummy units around the grid
 
 [[cap_array]]
