@@ -5,6 +5,7 @@
 # make signoff    signoff run on the primitives and the regulator
 # make check-layout  dummies and closed guard rings of every cell that holds a mirror or pair
 # make test-dc    tests of the dc testbench, its post script and the regulation study
+# make crossings  the regulator's dc testbench at the corner crossings, outside make test
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -24,7 +25,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # /tmp, such as signoff's fault copies, break each other's PCells.
 SCRATCH := $(CURDIR)/build/tmp
 
-.PHONY: all views gds spice sym lef probe test unit test-dc check-layout signoff signoff-full tools clean
+.PHONY: all views gds spice sym lef probe test unit test-dc crossings check-layout signoff signoff-full tools clean
 
 all: gds spice sym lef
 
@@ -91,6 +92,11 @@ unit: .venv/installed
 # Run the tests of the dc testbench, its post script and the regulation study
 test-dc: .venv/installed
 	$(PYTHON) -m pytest -q tests/test_dc_bench.py tests/test_regulation.py
+
+# Run the regulator's dc testbench at the corner crossings that the short
+# form leaves out, two runs at a time
+crossings: spice
+	$(PYTHON) -m giesta.study.crossings -j 2
 
 signoff: all
 	signoff run signoff/primitives.toml
