@@ -16,12 +16,12 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build" / "spice" / "ldo.spice"
 AGREEMENT_DEG = 5.0
 
-# Give the models at tt and 27 C, shunt every node and start each operating
-# point with gmin stepping, as signoff/ldo.toml does
+# Give the models at tt and 27 C, shunt every node, start each operating
+# point with gmin stepping and allow 300 iterations, as signoff/ldo.toml does
 KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 HEADER = [f".lib {KIT_MODELS}/cornerMOShv.lib mos_tt", f".lib {KIT_MODELS}/cornerRES.lib res_typ",
           f".lib {KIT_MODELS}/cornerCAP.lib cap_typ", ".temp 27", ".param vdd = 3.3",
-          ".option rshunt=1e13 noopiter"]
+          ".option rshunt=1e13 noopiter itl1=300 itl2=300"]
 
 
 def regulator_netlist_file():

@@ -25,15 +25,16 @@ def copy_spiceinit(folder):
 def corner_lines(corner, temperature, kit_models):
     """Return the model and option lines of a corner named as in the short form, such as ss_rbcs_cbcs.
 
-    The options are signoff/ldo.toml's: 10 Tohm from every node to ground
-    and gmin stepping from the start of every operating point.
+    The options are signoff/ldo.toml's: 10 Tohm from every node to ground,
+    gmin stepping from the start of every operating point, and 300 Newton
+    iterations for an operating point and for each step of a dc sweep.
     """
     match = re.fullmatch(r"(tt|ss|ff|sf|fs)_r(typ|wcs|bcs)_c(typ|wcs|bcs)", corner)
     if not match:
         raise RunError(f"{corner!r} is not a corner of the form tt_rtyp_ctyp")
     mos, res, cap = match.groups()
     return [f".lib {kit_models}/cornerMOShv.lib mos_{mos}", f".lib {kit_models}/cornerRES.lib res_{res}",
-            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}", ".option rshunt=1e13 noopiter"]
+            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}", ".option rshunt=1e13 noopiter itl1=300 itl2=300"]
 
 
 def run_deck(folder, name, text):
