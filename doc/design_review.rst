@@ -160,16 +160,25 @@ them.
        DC and AC row.
      - Both blocks start from 0 V at ramps of 1 us, 10 us, 100 us and 1 ms,
        and no DC testbench puts a .nodeset on the bias core.
-     - giesta:ldo:startup and giesta:bias:startup, with the DC rows under
-       ldo:\* and bias:\*
+     - The regulator's start-up testbench benches/startup.sp ramps VIN in
+       1 us, 10 us, 100 us and 1 ms to 2.7 and 3.6 V with no .ic or .nodeset,
+       and a ramp after which VOUT never reaches 1.176 V voids its run. The
+       bias core started on every ramp at all 21 corners and temperatures of
+       the short form, and the start-up time is 27.4 us at most against the
+       50 us of row startup (doc/ldo.rst, Start-up). The bias block stands
+       under giesta:bias:startup and bias:\*.
    * - R10. PSRR sign
      - minor
      - The thesis's eq. 5.3 defines PSRR as circuit gain over supply gain,
        but the plan printed the supply gain 20 log10 abs(vout/vin) as PSRR.
      - The testbench prints the supply gain under its own name, and the
        datasheet gives both figures.
-     - giesta:ldo:supply_gain_10k, giesta:ldo:supply_gain_1m and
-       giesta:views:datasheet
+     - benches/psrr.sp prints the supply gain under the names
+       vout_vin_10k_db and vout_vin_1m_db, and tests/test_psrr_bench.py holds
+       its figure at 10 Hz to the slope of a dc sweep of VIN within 2 dB
+       (0.02 dB apart at tt and 27 C). doc/ldo.rst gives the PSRR of the
+       thesis's eq. 5.3 as 6 dB less the supply gain. The datasheet stands
+       under giesta:views:datasheet.
    * - R11. laygo2 has no Design export
      - minor
      - laygo2 0.6.9 writes templates to YAML but cannot export a whole
@@ -318,8 +327,23 @@ review of that change found R20 to R23, all serious.
        run past 1.32 V.
      - The start-up testbench adds 1 us steps of VIN from 1.1 V and from 1.5 V
        to 2.7 and 3.6 V under startup_peak.
-     - ldo:spec:startup_peak, until the pass gate's hold and the start-up
-       testbench exist
+     - The power-up hold holds V1 at GND as well as G at VIN and releases V1
+       after G, and no ramp passes 1.2811 V over the 21 corners and
+       temperatures of the short form. A scratch variant that released V1
+       before G peaked at 1.3626 V on a 1 us ramp at tt and 27 C. Recovery
+       from dropout misses row startup_peak/schematic (listed under
+       ldo:spec:startup_peak). The bias core runs at 1.1 V once it has had
+       70 to 300 us there, and a step from deep dropout at 1.1 V peaks at 1.53
+       to 2.14 V at all 21 points (doc/ldo.rst, Start-up). Three attempts in
+       scratch netlists on 2026-12-25, at ff_rbcs_cbcs and 125 C with the core
+       running at 1.1 V and a step to 3.6 V, where the design peaks at
+       2.00 V: a clamp that pulls V1 down once a 1/10 replica of the control
+       device carries less than a quarter of its share, 1.69 V; the same
+       with 2 or 4 pF of MIM from VIN to G, 1.76 and 1.84 V; a PMOS from VIN
+       to G switched on by an NMOS on Q, 1.57 V, after which the switch
+       stayed on and VOUT fell to 0.53 V. G must rise about 0.6 V within
+       0.1 us of the step, which needs tens of uA at G while the output
+       overshoots, or a hold that engages below about 1.25 V of VIN.
    * - R21. Cutting the gate's PMOS source alone costs phase margin at no load
      - serious
      - Cs feeds the cascode's source, so Q has a pole at the cascode's gm over
@@ -340,8 +364,11 @@ review of that change found R20 to R23, all serious.
        transient rows run at the corners of the locked load-step rows in CI.
      - The rows step_low and step_high run at tt_rtyp_ctyp, ss_rwcs_cwcs and
        ff_rbcs_cbcs at three temperatures, and one run of the tran testbench
-       took 26 to 29 s on one core in scratch runs (doc/ldo.rst). The
-       start-up testbench stands under ldo:spec:startup_peak.
+       took 26 to 29 s on one core in scratch runs (doc/ldo.rst). The row
+       startup_peak runs at the same nine points, and benches/startup.sp caps
+       its time step at 20 ns for the steps and the short ramps and at 200 ns
+       for the ramps of 100 us and 1 ms, which read the peak within 0.2 mV of
+       a finer cap (doc/ldo.rst, Start-up).
    * - R23. With VSENSE left open, VOUT goes to VIN
      - serious
      - The divider pulls VSENSE to 0 V and the loop turns the pass device fully
@@ -369,7 +396,7 @@ that the second reading suggested is only one way to meet it.
      - Fix
      - Covered by
    * - S1. Fast power-up drives VOUT to about 2.8 V
-     - not built yet
+     - met on the schematic for every ramp, missed for recovery from dropout
      - With no load and VIN ramped to 3.6 V in 1 us, Cc holds the pass gate
        near VOUT, the pass device charges VOUT like a diode to about 2.8 V,
        and only the 150 kohm divider drains it back to 1.2 V, in about 21 us
@@ -378,20 +405,26 @@ that the second reading suggested is only one way to meet it.
      - The start-up testbench reports peak VOUT and fails above a stated
        ceiling, and the pass gate is held at VIN until the bias and the
        amplifier work.
-     - ldo:spec:startup_peak
+     - Without the hold VOUT rose to 2.844 V on a 1 us ramp to 3.6 V at tt
+       and 27 C. With it the row startup_peak/schematic reads 1.2811 V at
+       most over every ramp at the 21 corners and temperatures of the short
+       form. The row's steps out of dropout miss it, and it stands under
+       ldo:spec:startup_peak (R20).
    * - S2. The Miller capacitor on the pass gate cannot give both phase margin
        at no load and supply gain
-     - phase margin met on the schematic, supply gain not measured
+     - phase margin and supply gain at 10 kHz met on the schematic, supply
+       gain at 1 MHz missed
      - At no load the pass device's gm of about 0.23 mS puts the output pole
        near 0.37 MHz and the right-half-plane zero near 0.52 MHz, and a loop
        slowed below 0.18 MHz for 45 deg leaves a supply gain of about -25 dB
        at 10 kHz and 0 dB at 1 MHz against limits of -40 dB and -20 dB.
      - The compensation gives 45 deg at no load and meets both supply-gain
        rows at once, shown on the schematic before layout.
-     - The row phase_margin/schematic holds 53.0 deg or more with no load
-       over the short form. The supply gain stands under
-       giesta:ldo:supply_gain_10k and giesta:ldo:supply_gain_1m until the psrr
-       testbench exists.
+     - The row phase_margin/schematic holds 52.8 deg or more with no load
+       over the short form. benches/psrr.sp reads -71.3 to -64.1 dB at
+       10 kHz and -14.2 to -10.7 dB at 1 MHz over the three corners of those
+       rows and three temperatures, so giesta:ldo:supply_gain_1m lists the
+       miss at 1 MHz (doc/ldo.rst, Supply gain).
    * - S3. Load release overshoots because 8 uA lifts the pass gate
      - measured on the schematic, missed
      - When the load falls from 10 to 0.1 mA in 1 us, the gate of the 800 um

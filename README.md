@@ -12,9 +12,9 @@ segmented pass array, the divider ladder and the cap_cmim array. Each cell
 has a layout, a netlist, a LEF abstract and an xschem symbol. It also holds
 the capless regulator's schematic, blocks/ldo.sch, with the constant-gm bias
 core, blocks/bias_core.sch, and the regulator's output voltage, loop gain,
-load step, open sense pin and dc (regulation, dropout and current)
-testbenches, which signoff runs on the schematic at the corners of the
-short form. The regulator has no layout yet.
+load step, open sense pin, dc (regulation, dropout and current), start-up
+and supply gain testbenches, which signoff runs on the schematic at the
+corners of the short form. The regulator has no layout yet.
 Everything else that is planned, and every figure that is not met yet, is
 listed in signoff/pending.
 
@@ -50,12 +50,18 @@ items failed and that every one of them is listed in signoff/pending. signoff
 writes its full report to build/signoff/NAME/report.json, where NAME is
 primitives or ldo.
 
+    make crossings
+
+runs the regulator's dc testbench at 16 corner crossings that the short
+form leaves out, outside `make test`, and exits 1 when a point misses a
+limit and 2 when a run is void.
+
 ## Case files
 
 The parameters of each cell come from a case file in tests/cases/, which is
 TOML. Each primitive kind has an array of tables, and each table is one cell.
 tests/cases/primitives.toml holds the default cells, and
-tests/cases/ldo.toml holds the regulator's four capacitor arrays. The comment
+tests/cases/ldo.toml holds the regulator's five capacitor arrays. The comment
 beside each key gives its unit.
 
     [[mirror]]
@@ -167,7 +173,8 @@ and no m= is found in the regulator or any subcircuit under it.
 doc/primitives.rst describes each primitive's layout, ports and parameters,
 the views, the layout check, and the testbenches of the mirror, pair, pass
 array, ladder and cap array with their figures. doc/ldo.rst describes the
-regulator's circuit, its compensation and its results on the schematic.
+regulator's circuit, its compensation, its power-up hold, its studies and
+its results on the schematic.
 doc/design_review.rst lists each
 finding of the plan's design review with the test or run that covers it.
 
