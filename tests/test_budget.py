@@ -83,3 +83,21 @@ def test_printed_figure(line, wanted):
 def test_printed_figure_refuses_a_value_that_is_not_a_finite_number(line):
     with pytest.raises(ngspice.RunError):
         ngspice.printed_figure(line)
+
+
+def test_printed_sections_by_hand():
+    output = "noise = 1\nrun a 1\nx = 2\nrun b 3\nx = 4\ny = 5\n"
+    found = ngspice.printed_sections(output, r"^run (\S+) (\S+)$")
+    print("sections:", found)
+    assert found == {("a", "1"): {"x": 2.0}, ("b", "3"): {"x": 4.0, "y": 5.0}}
+    assert ngspice.printed_sections("run a\nx = 2\n", r"^run (\S+)$") == {"a": {"x": 2.0}}
+
+
+@pytest.mark.parametrize("output, named", [("run a\nx = 2\nrun a\n", "section a twice"),
+                                           ("run a\nx = 2\nx = 3\n", "a: x is printed twice"),
+                                           ("run a\nx = oops\n", "a: x is 'oops'")])
+def test_printed_sections_refuse_a_repeat_or_a_garbled_value(output, named):
+    with pytest.raises(ngspice.RunError) as caught:
+        ngspice.printed_sections(output, r"^run (\S+)$")
+    print("refused:", caught.value)
+    assert named in str(caught.value)

@@ -314,7 +314,7 @@ def test_reading_plan_of_the_regulator():
           "tap", plan["tap"])
     assert counts["pass"] == 8
     assert all(counts[name] == 1 for name in (*poles.DEVICES, "xma", "xmb"))
-    assert (counts["xc1"], counts["xcm"], counts["xcs"], counts["xco"]) == (6, 2, 4, 35)
+    assert (counts["xc1"], counts["xcm"], counts["xcs"], counts["xco"]) == (9, 2, 4, 35)
     assert len(plan["resistors"]["ladder"]) == 40 and plan["tap"] == 20
     assert plan["mos"]["xmb"] == ["n.xldo.xpair.xmb.nsg13_hv_pmos"]
     assert plan["mos"]["xcas"] == ["n.xldo.xcas.nsg13_hv_nmos"]

@@ -74,3 +74,37 @@ def printed_figure(line):
     if not math.isfinite(value):
         raise RunError(f"{name} is {word}")
     return name, value
+
+
+def printed_sections(output, marker):
+    """Return the figures that ngspice printed under each section marker, as {section: {name: value}}.
+
+    marker is a regular expression that matches a whole line beginning a
+    section, and its groups name the section, as a tuple where there are
+    several. Lines before the first marker
+    are passed over. Fail on a section or a figure printed twice and on a
+    value that is not a finite number, naming the section.
+    """
+    found, current = {}, None
+    for line in output.split("\n"):
+        start = re.match(marker, line)
+        if start:
+            current = start.groups() if len(start.groups()) > 1 else start.group(1)
+            label = " ".join(current) if isinstance(current, tuple) else current
+            if current in found:
+                raise RunError(f"the output holds the section {label} twice")
+            found[current] = {}
+            continue
+        if current is None:
+            continue
+        try:
+            figure = printed_figure(line)
+        except RunError as error:
+            raise RunError(f"{label}: {error}") from None
+        if figure is None:
+            continue
+        name, value = figure
+        if name in found[current]:
+            raise RunError(f"{label}: {name} is printed twice")
+        found[current][name] = value
+    return found

@@ -58,17 +58,21 @@ def sense_deck(header, cells):
             "vprobe vout vsense dc 0 ac 0", "iprobe 0 vsense dc 0 ac 0",
             ".control", "set num_threads = 1", "set numdgt = 15", "set wr_singlescale", "set wr_vecnames"]
     for load in LOADS:
-        body += [f"alter iload dc = {load}",
-                 "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 10 10 100meg",
-                 "set voltage_plot = $curplot",
-                 "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 10 10 100meg",
-                 "let voltage_run_driver = {$voltage_plot}.v(vout)",
-                 "let voltage_run_sense = {$voltage_plot}.v(vsense)",
-                 "let voltage_run_probe = {$voltage_plot}.i(vprobe)",
-                 "let current_run_driver = v(vout)", "let current_run_sense = v(vsense)",
-                 "let current_run_probe = i(vprobe)",
-                 f"wrdata sense_load{load}.data {' '.join(stability.COLUMNS)}"]
+        body += [f"alter iload dc = {load}", *sense_runs(f"sense_load{load}.data")]
     return "\n".join(body + [".endc", ".end", ""])
+
+
+def sense_runs(data_file):
+    """Return the control lines of Tian's two AC runs between VOUT and VSENSE at one point, written to data_file."""
+    return ["alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 10 10 100meg",
+            "set voltage_plot = $curplot",
+            "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 10 10 100meg",
+            "let voltage_run_driver = {$voltage_plot}.v(vout)",
+            "let voltage_run_sense = {$voltage_plot}.v(vsense)",
+            "let voltage_run_probe = {$voltage_plot}.i(vprobe)",
+            "let current_run_driver = v(vout)", "let current_run_sense = v(vsense)",
+            "let current_run_probe = i(vprobe)",
+            f"wrdata {data_file} {' '.join(stability.COLUMNS)}"]
 
 
 def gate_deck(header, cells, driver):

@@ -281,27 +281,10 @@ def parse_output(output, sections):
     sections gives the names that each section must hold. A section begins
     at a line "poles SECTION".
     """
-    found, current = {}, None
-    for line in output.split("\n"):
-        marker = re.match(r"^poles (load \S+|units)\s*$", line)
-        if marker:
-            current = marker.group(1)
-            if current in found:
-                raise StudyError(f"the output holds the section {current} twice")
-            found[current] = {}
-            continue
-        if current is None:
-            continue
-        try:
-            figure = ngspice.printed_figure(line)
-        except ngspice.RunError as error:
-            raise StudyError(f"{current}: {error}") from None
-        if figure is None:
-            continue
-        name, value = figure
-        if name in found[current]:
-            raise StudyError(f"{current}: {name} is printed twice")
-        found[current][name] = value
+    try:
+        found = ngspice.printed_sections(output, r"^poles (load \S+|units)\s*$")
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
     for section, names in sections.items():
         if section not in found:
             raise StudyError(f"the output holds no section {section}")

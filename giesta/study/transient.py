@@ -374,26 +374,10 @@ def operating_deck(netlist, names):
 
 def parse_points(output, names):
     """Return each point's printed figures by name, failing on a missing, repeated or garbled one."""
-    found, current = {}, None
-    for line in output.split("\n"):
-        marker = re.match(r"^transient point vin (\S+) load (\S+)\s*$", line)
-        if marker:
-            current = marker.groups()
-            if current in found:
-                raise StudyError(f"the output holds the point at VIN {current[0]} V, load {current[1]} twice")
-            found[current] = {}
-            continue
-        if current is None:
-            continue
-        try:
-            figure = ngspice.printed_figure(line)
-        except ngspice.RunError as error:
-            raise StudyError(f"VIN {current[0]} V, load {current[1]}: {error}") from None
-        if figure is None:
-            continue
-        if figure[0] in found[current]:
-            raise StudyError(f"VIN {current[0]} V, load {current[1]}: {figure[0]} is printed twice")
-        found[current][figure[0]] = figure[1]
+    try:
+        found = ngspice.printed_sections(output, r"^transient point vin (\S+) load (\S+)\s*$")
+    except ngspice.RunError as error:
+        raise StudyError(str(error)) from None
     for point in points():
         if point not in found:
             raise StudyError(f"the output holds no point at VIN {point[0]} V, load {point[1]}")
@@ -415,16 +399,7 @@ def probe_deck(netlist):
             "vprobe vout vsense dc 0 ac 0", "iprobe 0 vsense dc 0 ac 0",
             ".control", "set num_threads = 1", "set numdgt = 15", "set wr_singlescale", "set wr_vecnames"]
     for vin, load in points():
-        body += [f"alter vsupply dc = {vin}", f"alter iload dc = {load}",
-                 "alter @vprobe[acmag] = 1", "alter @iprobe[acmag] = 0", "ac dec 10 10 100meg",
-                 "set voltage_plot = $curplot",
-                 "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 10 10 100meg",
-                 "let voltage_run_driver = {$voltage_plot}.v(vout)",
-                 "let voltage_run_sense = {$voltage_plot}.v(vsense)",
-                 "let voltage_run_probe = {$voltage_plot}.i(vprobe)",
-                 "let current_run_driver = v(vout)", "let current_run_sense = v(vsense)",
-                 "let current_run_probe = i(vprobe)",
-                 f"wrdata {probe_file(vin, load)} {' '.join(stability.COLUMNS)}"]
+        body += [f"alter vsupply dc = {vin}", f"alter iload dc = {load}", *probes.sense_runs(probe_file(vin, load))]
     return "\n".join([*body, ".endc", ".end", ""])
 
 
