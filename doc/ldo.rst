@@ -893,11 +893,13 @@ The time step is capped at 20 ns for the steps and for the ramps of 1 and
 10 us, and at 200 ns for the ramps of 100 us and 1 ms. On the step from
 1.5 V to 3.6 V at tt and 27 C the peak read 1.26823, 1.26822, 1.26818 and
 1.26807 V with caps of 2, 5, 10 and 20 ns, and 1.27009 V with 50 ns, in
-scratch runs of 2026-12-25 on the netlist of commit bb39fd6. The 20 ns cap
-reads within 0.2 mV of the 2 ns cap in a tenth of the time. The 1 ms ramp
-to 2.7 V at fs_rtyp_ctyp and 125 C read 1.262153 V with the 200 ns cap and
-1.262164 V with 50 ns, and the 100 us ramp to 3.6 V at ss_rwcs_cwcs and
--40 C read 1.201678 V with 200 ns and with 20 ns, in runs of the same day.
+scratch runs of 2026-12-25 on a copy of the netlist that held the devices
+of commit bb39fd6. The 20 ns cap reads within 0.2 mV of the 2 ns cap in a
+tenth of the time. The 1 ms ramp to 2.7 V at fs_rtyp_ctyp and 125 C read
+1.262153 V with the 200 ns cap and 1.262164 V with 50 ns, and the 100 us
+ramp to 3.6 V at ss_rwcs_cwcs and -40 C read 1.201678 V with 200 ns and
+with 20 ns, in runs of the same day on the netlist of commit bb39fd6. The
+caps were not checked again after C1 grew to 13.5 pF.
 
 .. list-table:: Start-up on the schematic, worst of 21 corners and temperatures
    :header-rows: 1
