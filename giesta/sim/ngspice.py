@@ -34,7 +34,8 @@ def corner_lines(corner, temperature, kit_models):
         raise RunError(f"{corner!r} is not a corner of the form tt_rtyp_ctyp")
     mos, res, cap = match.groups()
     return [f".lib {kit_models}/cornerMOShv.lib mos_{mos}", f".lib {kit_models}/cornerRES.lib res_{res}",
-            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}", ".option rshunt=1e13 noopiter itl1=300 itl2=300"]
+            f".lib {kit_models}/cornerCAP.lib cap_{cap}", f".temp {temperature:g}",
+            ".option rshunt=1e13 noopiter itl1=300 itl2=300"]
 
 
 def run_deck(folder, name, text):
@@ -81,9 +82,9 @@ def printed_sections(output, marker):
 
     marker is a regular expression that matches a whole line beginning a
     section, and its groups name the section, as a tuple where there are
-    several. Lines before the first marker
-    are passed over. Fail on a section or a figure printed twice and on a
-    value that is not a finite number, naming the section.
+    several. Lines before the first marker are passed over. Fail on a
+    section or a figure printed twice and on a value that is not a finite
+    number, naming the section.
     """
     found, current = {}, None
     for line in output.split("\n"):
