@@ -898,8 +898,10 @@ of commit bb39fd6. The 20 ns cap reads within 0.2 mV of the 2 ns cap in a
 tenth of the time. The 1 ms ramp to 2.7 V at fs_rtyp_ctyp and 125 C read
 1.262153 V with the 200 ns cap and 1.262164 V with 50 ns, and the 100 us
 ramp to 3.6 V at ss_rwcs_cwcs and -40 C read 1.201678 V with 200 ns and
-with 20 ns, in runs of the same day on the netlist of commit bb39fd6. The
-caps were not checked again after C1 grew to 13.5 pF.
+with 20 ns, in runs of the same day on the netlist of commit bb39fd6. On
+the netlist of commit 8ffd176, with C1 at 13.5 pF, the step read 1.271236 V
+with 5 ns and 1.271213 V with 20 ns, and the 1 ms ramp 1.274856 V with
+50 ns and 1.274842 V with 200 ns.
 
 .. list-table:: Start-up on the schematic, worst of 21 corners and temperatures
    :header-rows: 1
