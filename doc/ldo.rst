@@ -1381,15 +1381,18 @@ before the dc testbench, took 1103 s, of which 392 s were the regulator's
 rows and 153 s its two faults, so the rest (build, unit tests and the
 primitives' signoff) took about 9.3 minutes. With the dc testbench, its
 test on the schematic and the two new faults, CI came to 1204 s on a clean
-clone on 2 cores. The start-up and supply-gain testbenches add about 520 s
-of core time, about 4.3 minutes on 2 cores, against the plan's estimate of
-3 minutes, and their tests and those of the studies about half a minute
-more, so CI comes to about 25 minutes. The plan's parts still to come add
-about 17 minutes: five extractions (8 minutes, the plan's guess), and the
-rows and faults run on the extracted netlist at 1.5 times the schematic's
-time (about 9 minutes more). The projection is about 42 minutes on 2
-cores, inside the 50 minutes at which the plan is reviewed again. The
-extracted runs are timed again once the layout exists.
+clone on 2 cores. With the start-up and supply-gain testbenches, the
+power-up hold and the studies' tests, ``.ci/run`` on a clean clone of
+commit bfb4c7c, pinned to 2 cores, took 2185 s. The regulator's rows took
+1114 s there and its four faults 468 s, against 452 s and 241 s in the run
+before, more than the two new testbenches' core time of about 600 s
+accounts for. The plan's parts still to come add about 17 minutes: five
+extractions (8 minutes, the plan's guess), and the rows and faults run on
+the extracted netlist at 1.5 times the schematic's time (about 9 minutes
+more). The projection is about 53 minutes on 2 cores, past the 50 minutes
+at which the plan is reviewed again, so fewer points and merged decks
+come first before the layout's runs are added. The extracted runs are
+timed again once the layout exists.
 
 The full ``signoff run signoff/ldo.toml -j 5`` at commit aa9cb8e took
 436 s of wall time for the rows and 380 s for the four faults on five
