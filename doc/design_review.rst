@@ -110,8 +110,8 @@ them.
        loop as built, giesta.study.poles, lies within 5 % of the probe's
        unity-gain frequency at 0, 1 and 10 mA (tests/test_poles.py), and its
        analysis is in doc/ldo.rst. The row phase_margin/schematic holds
-       53.0 deg or more with Cm of 2.0 pF, Cs of 6.0 pF and C_out of 41.9 pF,
-       49.96 pF together.
+       52.7 deg or more with Cm of 2.0 pF, Cs of 6.0 pF and C_out of 41.9 pF,
+       49.96 pF together, and C1 of 13.5 pF (signoff run at commit aa9cb8e).
    * - R6. CI would run far past 60 minutes
      - serious
      - Each spec fault reruns its row at every corner, so 45 corners at three
@@ -131,8 +131,8 @@ them.
      - The budget is set at the worst corner, and the bias block puts no
        absolute window on its core current.
      - Row iq/schematic, from the dc testbench at every point of the short
-       form. The most is 55.9 uA at ss_rbcs_cbcs, 125 C and VIN 3.6 V
-       (``signoff run signoff/ldo.toml`` at commit 05314e3, 2026-12-25),
+       form. The most is 56.3 uA at ss_rbcs_cbcs, 125 C and VIN 3.6 V
+       (``signoff run signoff/ldo.toml`` at commit aa9cb8e, 2026-12-25),
        and doc/ldo.rst gives the branches there from giesta.study.budget.
        The extracted regulator stands under ldo:\*.
    * - R8. The dropout sizing has no margin
@@ -239,7 +239,7 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
        them by up to 31.4 or 12.0 deg. tests/test_ldo_schematic.py refuses any
        instance on VOUT but the pass device, C_out and the clamp. The load
        step is held to 1.08 to 1.32 V by the binding rows step_low/schematic
-       and step_high/schematic (1.1172 and 1.3007 V at worst), and the
+       and step_high/schematic (1.1172 and 1.3050 V at worst), and the
        stretch rows undershoot and overshoot stand under giesta:ldo:undershoot
        and giesta:ldo:overshoot.
    * - R15. A capacitor from VSENSE to the first stage's output makes positive
@@ -268,8 +268,8 @@ Its layout and its dc, psrr and start-up testbenches do not exist yet.
      - The pass gate's pull-up is the PMOS source xsrc of the folded flipped
        follower, a current source whose current is not a copy of the pass
        device's. The row vout/schematic holds VOUT at no load at every
-       corner. Row iq/schematic reads 55.9 uA at most (``signoff run
-       signoff/ldo.toml`` at commit 05314e3, 2026-12-25).
+       corner. Row iq/schematic reads 56.3 uA at most (``signoff run
+       signoff/ldo.toml`` at commit aa9cb8e, 2026-12-25).
    * - R17. 50 dB from VSENSE to the gate is too little for load regulation
      - serious
      - The gate moves 0.18 V between 10 uA and 1 mA even in weak inversion at
@@ -353,9 +353,9 @@ review of that change found R20 to R23, all serious.
        device's at every corner, and the two are cut together.
      - The ratio is 3.43 or more over the 21 corners and temperatures at VIN
        2.7, 3.3 and 3.6 V with no load (scratch operating points described in
-       doc/ldo.rst). The row phase_margin/schematic holds 53.0 deg or more with
+       doc/ldo.rst). The row phase_margin/schematic holds 52.7 deg or more with
        no load, and the pole study places the poles at Q and VBC near 7.4 MHz
-       against the zero of Cs and Cm at 1.02 MHz.
+       against the zero of Cs and Cm at 1.1 MHz.
    * - R22. The CI budget left out the binding transient rows
      - serious
      - The start-up and load-step rows bind, and a start-up deck with a 5 ns
@@ -420,11 +420,12 @@ that the second reading suggested is only one way to meet it.
        at 10 kHz and 0 dB at 1 MHz against limits of -40 dB and -20 dB.
      - The compensation gives 45 deg at no load and meets both supply-gain
        rows at once, shown on the schematic before layout.
-     - The row phase_margin/schematic holds 52.8 deg or more with no load
-       over the short form. benches/psrr.sp reads -71.3 to -64.1 dB at
-       10 kHz and -14.2 to -10.7 dB at 1 MHz over the three corners of those
-       rows and three temperatures, so giesta:ldo:supply_gain_1m lists the
-       miss at 1 MHz (doc/ldo.rst, Supply gain).
+     - The row phase_margin/schematic holds 52.7 deg or more with no load
+       over the short form. benches/psrr.sp reads -67.8 to -60.7 dB at
+       10 kHz and -14.5 to -10.9 dB at 1 MHz over the three corners of those
+       rows and three temperatures (signoff run at commit aa9cb8e), so
+       giesta:ldo:supply_gain_1m lists the miss at 1 MHz (doc/ldo.rst,
+       Supply gain).
    * - S3. Load release overshoots because 8 uA lifts the pass gate
      - measured on the schematic, missed
      - When the load falls from 10 to 0.1 mA in 1 us, the gate of the 800 um
@@ -437,8 +438,9 @@ that the second reading suggested is only one way to meet it.
        layout.
      - The folded flipped follower lifts G with the PMOS source's 18.4 uA at
        tt and 27 C. The binding row step_high/schematic holds VOUT at
-       1.3007 V or less, while the stretch row overshoot misses 60 mV at 16
-       of its 18 points, 100.7 mV at worst, under giesta:ldo:overshoot.
+       1.3050 V or less, while the stretch row overshoot misses 60 mV at 16
+       of its 18 points, 105.0 mV at worst, under giesta:ldo:overshoot
+       (signoff run at commit aa9cb8e).
    * - S4. The MIM capacitors need almost twice the area limit
      - budgeted on the schematic, no layout yet
      - Cc of 70 pF and C_out of 100 pF at 1.5 fF/um2 need about
@@ -449,7 +451,8 @@ that the second reading suggested is only one way to meet it.
        row with the rest of the regulator, and phase margin and load step are
        shown with that total on the schematic before layout.
      - Cm, Cs and C_out come to 49.96 pF and all of the regulator's MIM to
-       58.98 pF, about 39,150 um2 of unit area. The area row stands under
+       64.50 pF with C1 at 13.5 pF and the power-up hold's 1.01 pF, about
+       42,810 um2 of unit area. The area row stands under
        giesta:ldo:area until the layout exists.
    * - S5. The bias block does not say whether its outputs source or sink
      - not built yet

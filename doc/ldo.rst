@@ -782,13 +782,13 @@ and -92.76 dB at 10 mA.
      - Range
      - Worst point
    * - 10 kHz
-     - -71.3 to -64.1 dB, met
+     - -67.8 to -60.7 dB, met
      - ss_rwcs_cwcs, 125 C, 10 mA
    * - 1 MHz
-     - -14.2 to -10.7 dB, missed at all 18 values
+     - -14.5 to -10.9 dB, missed at all 18 values
      - ss_rwcs_cwcs, 125 C, no load
    * - highest above 1 MHz at 10 mA
-     - +0.73 to +0.98 dB near 30 MHz
+     - +0.70 to +0.91 dB at 25 to 32 MHz
      - ff_rbcs_cbcs, -40 C
 
 The figures come from the signoff run in Results on the schematic. At
@@ -804,10 +804,11 @@ device's gds path lay about 45 dB below it and the PMOS source's coupling
 into G about 16 dB below. Halving Cm gained about 4 dB at 1 MHz and cost
 5 deg of phase margin with no load, and capacitance added from G to VIN
 made the figure worse, because it slows the loop as much as it steadies G.
-With the power-up hold in the netlist the figure at 1 MHz is about 1 dB
-lower and the peak at 10 mA about 0.5 dB higher at tt and 27 C than on the
-netlist of commit c3b42d9. The split above was not run again with the
-hold.
+With the power-up hold and C1 at 13.5 pF the figure at 1 MHz is about
+1.4 dB lower and the peak at 10 mA about 0.45 dB higher at tt and 27 C than
+on the netlist of commit c3b42d9, and the figure at 10 kHz about 3.5 dB
+higher, because the larger C1 slows the outer loop. The split above was
+not run again on the present netlist.
 
 VSENSE left open
 ----------------
