@@ -1387,7 +1387,11 @@ power-up hold and the studies' tests, ``.ci/run`` on a clean clone of
 commit bfb4c7c, pinned to 2 cores, took 2185 s. The regulator's rows took
 1114 s there and its four faults 468 s, against 452 s and 241 s in the run
 before, more than the two new testbenches' core time of about 600 s
-accounts for. The plan's parts still to come add about 17 minutes: five
+accounts for. Most of the rest is the iteration limit itl2, which gmin
+stepping also obeys: on one core at tt and 27 C the vout testbench took
+3.8 s with ngspice's limits, 8.0 s with itl1=300 itl2=300, 4.0 s with
+itl1=300 alone and 4.2 s with itl2=100 alone, in scratch runs of
+2026-12-25. Whether a lower itl2 still solves every run was not checked. The plan's parts still to come add about 17 minutes: five
 extractions (8 minutes, the plan's guess), and the rows and faults run on
 the extracted netlist at 1.5 times the schematic's time (about 9 minutes
 more). The projection is about 53 minutes on 2 cores, past the 50 minutes
