@@ -96,7 +96,10 @@ Regulator in 65-nm CMOS Technology", section 5.3.2.
   fingers, two units of xpbs) on PBS pulls HOLD up, so it conducts only once
   PBS has come down. The inverter xinvp and xinvn, with the NMOS capacitor
   xcb (10 um by 10 um) on its output HOLDB, drives xv1. In normal operation
-  HOLD sits a few mV below VIN and both switches are off.
+  HOLD sits 5 to 26 mV below VIN and both switches are off, over the seven
+  corners of the short form at -40 and 125 C and VIN 2.7 and 3.6 V, in
+  scratch operating points of 2026-12-25 on a copy of the netlist of commit
+  bb39fd6 with the pull-down of commit 1cd2664.
 
 Each device of several unit widths is one kit instance with ng fingers, and
 no instance carries m=.
@@ -1448,8 +1451,9 @@ Known limits
   the binding window of 1.08 to 1.32 V with 15 mV to spare at the ceiling.
 - The PMOS source xsrc is 864 um by 8 um, about 6,900 um2 of gate, and its
   gate PBS settles through one unit current on that gate's capacitance, in
-  about 10 us at tt and 27 C. The power-up hold waits for it, so VOUT comes
-  up 20 to 30 us after VIN passes 2.7 V on a fast ramp.
+  about 10 us at tt and 27 C (Start-up above). The power-up hold waits for
+  it, so VOUT comes up 20 to 30 us after VIN passes 2.7 V on a fast ramp,
+  29.6 us at most over the 21 points of the start-up table.
 - Recovery from dropout overshoots. After VIN has dipped to 1.1 V, a 1 us
   step back to 2.7 or 3.6 V lifts VOUT to 1.50 to 2.16 V at every corner
   and temperature, so row startup_peak is missed (Start-up above). A load
