@@ -164,7 +164,7 @@ them.
        1 us, 10 us, 100 us and 1 ms to 2.7 and 3.6 V with no .ic or .nodeset,
        and a ramp after which VOUT never reaches 1.176 V voids its run. The
        bias core started on every ramp at all 21 corners and temperatures of
-       the short form, and the start-up time is 27.4 us at most against the
+       the short form, and the start-up time is 29.6 us at most against the
        50 us of row startup (doc/ldo.rst, Start-up). The bias block stands
        under giesta:bias:startup and bias:\*.
    * - R10. PSRR sign
@@ -328,13 +328,13 @@ review of that change found R20 to R23, all serious.
      - The start-up testbench adds 1 us steps of VIN from 1.1 V and from 1.5 V
        to 2.7 and 3.6 V under startup_peak.
      - The power-up hold holds V1 at GND as well as G at VIN and releases V1
-       after G, and no ramp passes 1.2811 V over the 21 corners and
+       after G, and no ramp passes 1.2748 V over the 21 corners and
        temperatures of the short form. A scratch variant that released V1
        before G peaked at 1.3626 V on a 1 us ramp at tt and 27 C. Recovery
        from dropout misses row startup_peak/schematic (listed under
        ldo:spec:startup_peak). The bias core runs at 1.1 V once it has had
-       70 to 300 us there, and a step from deep dropout at 1.1 V peaks at 1.53
-       to 2.14 V at all 21 points (doc/ldo.rst, Start-up). Three attempts in
+       70 to 300 us there, and a step from deep dropout at 1.1 V peaks at 1.50
+       to 2.16 V at all 21 points (doc/ldo.rst, Start-up). Three attempts in
        scratch netlists on 2026-12-25, at ff_rbcs_cbcs and 125 C with the core
        running at 1.1 V and a step to 3.6 V, where the design peaks at
        2.00 V: a clamp that pulls V1 down once a 1/10 replica of the control
@@ -406,9 +406,10 @@ that the second reading suggested is only one way to meet it.
        ceiling, and the pass gate is held at VIN until the bias and the
        amplifier work.
      - Without the hold VOUT rose to 2.844 V on a 1 us ramp to 3.6 V at tt
-       and 27 C. With it the row startup_peak/schematic reads 1.2811 V at
+       and 27 C. With it the row startup_peak/schematic reads 1.2748 V at
        most over every ramp at the 21 corners and temperatures of the short
-       form. The row's steps out of dropout miss it, and it stands under
+       form (doc/ldo.rst, Start-up, runs of commit 8ffd176). The row's steps
+       out of dropout miss it, and it stands under
        ldo:spec:startup_peak (R20).
    * - S2. The Miller capacitor on the pass gate cannot give both phase margin
        at no load and supply gain
