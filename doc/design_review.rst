@@ -406,8 +406,8 @@ that the second reading suggested is only one way to meet it.
        ceiling, and the pass gate is held at VIN until the bias and the
        amplifier work.
      - Without the hold VOUT rose to 2.844 V on a 1 us ramp to 3.6 V at tt
-       and 27 C. With it the row startup_peak/schematic reads 1.2748 V at
-       most over every ramp at the 21 corners and temperatures of the short
+       and 27 C. With it the start-up testbench reads 1.2748 V at most over
+       every ramp at the 21 corners and temperatures of the short
        form (doc/ldo.rst, Start-up, runs of commit 8ffd176). The row's steps
        out of dropout miss it, and it stands under
        ldo:spec:startup_peak (R20).
