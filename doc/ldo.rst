@@ -569,10 +569,11 @@ The tran testbench steps the load from 0.1 to 10 mA at 5 us and back at
 25 us, each with a 1 us edge, at VIN 2.7 and 3.6 V. The project's binding rows
 step_low and step_high hold VOUT within 1.08 to 1.32 V through both edges,
 because a 1.2 V load must never see more than 10 % above or below its supply.
-The locked stretch rows undershoot and overshoot ask for 60 mV. The
-testbench also prints the settling time after each edge, from the start of
-the edge to the last sample outside 1 % of the value that VOUT holds at the
-end of that load.
+The window holds for steps from 0.1 mA with 1 us edges. A step from no load,
+or with faster edges, takes VOUT outside it. The locked stretch rows
+undershoot and overshoot ask for 60 mV. The testbench also prints the
+settling time after each edge, from the start of the edge to the last sample
+outside 1 % of the value that VOUT holds at the end of that load.
 
 .. list-table:: Load step on the schematic at VIN 2.7 V
    :header-rows: 1
@@ -1447,8 +1448,10 @@ Known limits
   and -40 C, and the design keeps the margin for the layout's parasitics.
 - The loop gain at 10 Hz with no load is 60.3 dB at ff_rbcs_cbcs, 125 C and
   VIN 3.6 V, only 0.3 dB above the 60 dB that the plan names for every load.
-- The load step misses the 60 mV stretch rows at most points, while it holds
-  the binding window of 1.08 to 1.32 V with 15 mV to spare at the ceiling.
+- The load step misses the 60 mV stretch rows at most points. It holds the
+  window of 1.08 to 1.32 V, with 15 mV to spare at the ceiling, only for
+  steps from 0.1 mA with 1 us edges. A step from no load, or with faster
+  edges, takes VOUT outside the window.
 - The PMOS source xsrc is 864 um by 8 um, about 6,900 um2 of gate, and its
   gate PBS settles through one unit current on that gate's capacitance, in
   about 10 us at tt and 27 C (Start-up above). The power-up hold waits for
